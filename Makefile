@@ -1,0 +1,42 @@
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+BUILD := build
+XSCHEMRC := xschem/xschemrc
+BENCHES := $(patsubst xschem/benches/%.sch,$(BUILD)/benches/%.spice,$(wildcard xschem/benches/*.sch))
+
+.PHONY: all layouts benches test check signoff rings lock picture clean
+
+all: layouts benches
+
+layouts:
+	$(PYTHON) -m badtile.build --out $(BUILD)
+
+benches: $(BENCHES)
+
+# xschem wants its own folder in HOME, and several runs at once need undo kept in memory
+$(BUILD)/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/symbols/*.sym) $(XSCHEMRC)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+check: all
+	$(MAKE) test
+	signoff run signoff/primitives.toml
+	@echo "signoff/pending:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(empty)"
+
+# developers only: take the locked limits again from the shared folder beside the clone
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+picture: layouts
+	$(PYTHON) -m badtile.picture $(BUILD)/gds/$(or $(CELL),stage_m).gds
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,71 @@
+"""Build every test cell: GDS, netlist of what was drawn, and ring frames, under one folder."""
+
+import argparse
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from badtile import starved, tech
+from badtile.magic import DeviceCache, MagicError
+from badtile.device import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_recipes(folder):
+    recipes = {}
+    for path in sorted(Path(folder).glob("*.py")):
+        spec = importlib.util.spec_from_file_location(f"cells_{path.stem}", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        for name, stage in getattr(module, "STAGES", {}).items():
+            if name in recipes:
+                raise ValueError(f"cell {name} is defined twice in {folder}")
+            recipes[name] = ("stage", stage)
+    return recipes
+
+
+def build_cell(name, recipe, devices, out):
+    kind, stage = recipe
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell, frames = starved.draw(layout, name, stage, devices)
+    for folder in ("gds", "drawn"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    layout.write(str(out / "gds" / f"{name}.gds"))
+    starved.circuit(name, stage).write(
+        out / "drawn" / f"{name}.spice", header=f"{name}: netlist of what badtile drew, written by badtile.build"
+    )
+    rings = {"cell": name, "rings": [frame.record() for frame in frames]}
+    (out / "gds" / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badtile.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--recipes", default=str(ROOT / "cells"))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        recipes = load_recipes(args.recipes)
+        unknown = [name for name in args.cells if name not in recipes]
+        if unknown:
+            raise ValueError(f"no recipe for {', '.join(unknown)}; known cells: {', '.join(recipes)}")
+        chosen = {name: recipes[name] for name in (args.cells or recipes)}
+        requests = [request for _, stage in chosen.values() for request in stage.requests()]
+        devices = DeviceCache(out / "devices").get(requests)
+        for name, recipe in chosen.items():
+            build_cell(name, recipe, devices, out)
+            print(f"built {name}")
+    except (ValueError, MagicError, LayoutError, tech.KitError) as error:
+        print(f"badtile.build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

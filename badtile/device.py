@@ -1,0 +1,134 @@
+"""A generated MOS device as a placeable cell with named terminals."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from badtile import route, tech
+from badtile.magic import Request
+
+GATE_STRAP = 380
+SOURCE_GAP = 300
+SOURCE_STRAP = 380
+DRAIN_STRAP = 400
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def _boxes(cell, layer_index):
+    return [shape.box for shape in cell.shapes(layer_index).each() if shape.is_box()]
+
+
+def import_cell(layout, gds_path, cell_name):
+    """Copy the top cell of a generated GDS into layout once, without its labels."""
+    existing = layout.cell(cell_name)
+    if existing is not None:
+        return existing
+    source = db.Layout()
+    try:
+        source.read(str(gds_path))
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read device GDS {gds_path}: {error}") from error
+    tops = source.top_cells()
+    if len(tops) != 1 or tops[0].name != cell_name:
+        raise LayoutError(f"{gds_path} should hold the one cell {cell_name}, holds {[c.name for c in tops]}")
+    if abs(source.dbu - layout.dbu) > 1e-12:
+        raise LayoutError(f"{gds_path} has dbu {source.dbu}, the layout {layout.dbu}")
+    target = layout.create_cell(cell_name)
+    target.copy_tree(tops[0])
+    # the generator's labels would name nets inside the device, so they are dropped
+    for text in (tech.METAL1_TEXT,):
+        target.shapes(layout.layer(*text)).clear()
+    return target
+
+
+@dataclass
+class Device:
+    """A wrapped device: gate strap (Metal1) on top, source strap (Metal1) below, drain strap (Metal2) across."""
+
+    request: Request
+    cell: db.Cell
+    terminals: dict
+    activ: db.Box
+    strips: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        return self.request.kind
+
+    @property
+    def is_pmos(self):
+        return self.request.kind.endswith("pmos")
+
+
+def wrap(layout, request, generated, name):
+    """Build the wrapper cell `name` around the generated device cell."""
+    activ_boxes = _boxes(generated, layout.layer(*tech.ACTIV))
+    if not activ_boxes:
+        raise LayoutError(f"{generated.name} has no Activ")
+    activ = db.Box()
+    for box in activ_boxes:
+        activ += box
+
+    metal1 = _boxes(generated, layout.layer(*tech.METAL1))
+    strips = sorted((b for b in metal1 if b.bottom < activ.top and b.top > activ.bottom), key=lambda b: b.center().x)
+    pads = sorted((b for b in metal1 if b.bottom >= activ.top), key=lambda b: b.center().x)
+    if len(strips) != request.nf + 1 or len(pads) != request.nf:
+        raise LayoutError(
+            f"{generated.name}: expected {request.nf + 1} diffusion strips and {request.nf} gate pads, "
+            f"found {len(strips)} and {len(pads)}"
+        )
+
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(generated.cell_index(), db.Trans()))
+    m1 = layout.layer(*tech.METAL1)
+    m2 = layout.layer(*tech.METAL2)
+
+    gate = db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].bottom + GATE_STRAP)
+    cell.shapes(m1).insert(gate)
+
+    left, right = strips[0].left, strips[-1].right
+    source = db.Box(left, activ.bottom - SOURCE_GAP - SOURCE_STRAP, right, activ.bottom - SOURCE_GAP)
+    cell.shapes(m1).insert(source)
+    for strip in strips[1::2]:
+        cell.shapes(m1).insert(db.Box(strip.left, source.top, strip.right, strip.bottom))
+
+    middle = tech.snap(activ.center().y)
+    drain = db.Box(left, middle - DRAIN_STRAP // 2, right, middle + DRAIN_STRAP // 2)
+    cell.shapes(m2).insert(drain)
+    for strip in strips[0::2]:
+        route.via(cell, tech.VIA1, strip.center().x, middle)
+
+    terminals = {"G": (tech.METAL1, gate), "S": (tech.METAL1, source), "D": (tech.METAL2, drain)}
+    return Device(request, cell, terminals, activ, strips)
+
+
+@dataclass
+class Placed:
+    """A device instance in a parent cell, with its terminals in the parent's coordinates."""
+
+    device: Device
+    trans: db.Trans
+    name: str
+
+    def terminal(self, name):
+        layer, box = self.device.terminals[name]
+        return layer, box.transformed(self.trans)
+
+    def box(self, name):
+        return self.terminal(name)[1]
+
+    @property
+    def activ(self):
+        return self.device.activ.transformed(self.trans)
+
+    @property
+    def extent(self):
+        return self.device.cell.bbox().transformed(self.trans)
+
+
+def place(parent, device, trans, name):
+    parent.insert(db.CellInstArray(device.cell.cell_index(), trans))
+    return Placed(device, trans, name)

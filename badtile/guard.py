@@ -1,0 +1,94 @@
+"""ptap and ntap guard rings, drawn as closed rings, with a record of each ring's frame."""
+
+from dataclasses import asdict, dataclass
+
+import klayout.db as db
+
+from badtile import route, tech
+
+RING_WIDTH = 360
+
+
+def well_margin():
+    # every ring here lies inside ThickGateOx, where an NWell tie needs the larger enclosure
+    return tech.rule("NW.e1")
+CONTACT_PITCH = 360
+
+
+@dataclass
+class Frame:
+    """Where a ring was drawn: outer edge in um, width in um."""
+
+    kind: str
+    net: str
+    outer: tuple
+    width: float
+
+    def record(self):
+        return asdict(self)
+
+    def box(self):
+        return db.Box(*(tech.to_dbu(value) for value in self.outer))
+
+
+def side(outer, which, width=RING_WIDTH):
+    return dict(zip(("bottom", "top", "left", "right"), _ring_boxes(outer, width)))[which]
+
+
+def _ring_boxes(outer, width):
+    return [
+        db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+        db.Box(outer.left, outer.top - width, outer.right, outer.top),
+        db.Box(outer.left, outer.bottom, outer.left + width, outer.top),
+        db.Box(outer.right - width, outer.bottom, outer.right, outer.top),
+    ]
+
+
+def _contacts(cell, outer, width):
+    size = tech.rule("Cnt.a")
+    half = size // 2
+    inset = width // 2
+    layer = cell.layout().layer(*tech.CONT)
+    # rows along bottom and top, then columns between them
+    runs = [
+        ((outer.left + inset, outer.bottom + inset), (outer.right - inset, outer.bottom + inset)),
+        ((outer.left + inset, outer.top - inset), (outer.right - inset, outer.top - inset)),
+        ((outer.left + inset, outer.bottom + inset + CONTACT_PITCH), (outer.left + inset, outer.top - inset - CONTACT_PITCH)),
+        ((outer.right - inset, outer.bottom + inset + CONTACT_PITCH), (outer.right - inset, outer.top - inset - CONTACT_PITCH)),
+    ]
+    for (x1, y1), (x2, y2) in runs:
+        length = max(x2 - x1, y2 - y1)
+        if length < 0:
+            continue
+        count = length // CONTACT_PITCH + 1
+        offset = (length - (count - 1) * CONTACT_PITCH) // 2 // tech.GRID * tech.GRID
+        for index in range(count):
+            step = offset + index * CONTACT_PITCH
+            x, y = (x1 + step, y1) if y1 == y2 else (x1, y1 + step)
+            cell.shapes(layer).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
+
+
+def ring(cell, enclosed, kind, net, gap=1000, width=RING_WIDTH, pin=True):
+    """A tap ring whose inner edge lies `gap` outside the box `enclosed`; returns its Frame."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"guard ring kind {kind!r}: ptap or ntap")
+    if width < tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c"):
+        raise ValueError(f"guard ring width {width} dbu is too narrow for a contact in Activ")
+    layout = cell.layout()
+    outer = enclosed.enlarged(gap + width, gap + width)
+    for box in _ring_boxes(outer, width):
+        cell.shapes(layout.layer(*tech.ACTIV)).insert(box)
+        cell.shapes(layout.layer(*tech.METAL1)).insert(box)
+    _contacts(cell, outer, width)
+
+    if kind == "ptap":
+        margin = tech.rule("pSD.c")
+        implant = db.Region(outer.enlarged(margin, margin)) - db.Region(outer.enlarged(-width - margin, -width - margin))
+        cell.shapes(layout.layer(*tech.PSD)).insert(implant)
+    else:
+        cell.shapes(layout.layer(*tech.NWELL)).insert(outer.enlarged(well_margin(), well_margin()))
+
+    if pin:
+        route.label(cell, tech.METAL1, side(outer, "bottom", width), net)
+    frame = Frame(kind, net, tuple(tech.to_um(v) for v in (outer.left, outer.bottom, outer.right, outer.top)), tech.to_um(width))
+    return frame

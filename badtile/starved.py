@@ -1,0 +1,154 @@
+"""Current-starved inverter stage: starving pmos, inverter pmos and nmos, starving nmos."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from badtile import guard, route, tech
+from badtile.device import import_cell, place, wrap
+from badtile.magic import Request
+from badtile.netlist import Circuit
+
+PORTS = ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"]
+COLUMN_GAP = 2000
+ROW_GAP = 3000
+RING_GAP = 1000
+WIRE = 300
+
+
+@dataclass(frozen=True)
+class StageSizes:
+    starve_p: Request
+    invert_p: Request
+    invert_n: Request
+    starve_n: Request
+
+    def __post_init__(self):
+        for name, kind in (("starve_p", "pmos"), ("invert_p", "pmos"), ("invert_n", "nmos"), ("starve_n", "nmos")):
+            if not getattr(self, name).kind.endswith(kind):
+                raise ValueError(f"stage device {name} must be a {kind}, got {getattr(self, name).kind}")
+
+    def requests(self):
+        return [self.starve_p, self.invert_p, self.invert_n, self.starve_n]
+
+
+def sizes(starve_p, invert_p, invert_n, starve_n):
+    """Sizes as (w, l, nf) tuples in um."""
+    return StageSizes(
+        Request("sg13_hv_pmos", *starve_p),
+        Request("sg13_hv_pmos", *invert_p),
+        Request("sg13_hv_nmos", *invert_n),
+        Request("sg13_hv_nmos", *starve_n),
+    )
+
+
+def circuit(name, stage):
+    netlist = Circuit(name, list(PORTS))
+    for label, request, d, g, s, b in (
+        ("MPS", stage.starve_p, "np", "VBP", "VDD", "VDD"),
+        ("MP", stage.invert_p, "OUT", "IN", "np", "VDD"),
+        ("MN", stage.invert_n, "OUT", "IN", "nn", "VSS"),
+        ("MNS", stage.starve_n, "nn", "VBN", "VSS", "VSS"),
+    ):
+        netlist.add(label, request.kind, request.w, request.l, request.nf, d=d, g=g, s=s, b=b)
+    return netlist
+
+
+def extent(device):
+    """Drawn body of a wrapped device: Activ, poly and metal, without wells and implants."""
+    layout = device.cell.layout()
+    box = db.Box()
+    for layer in (tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2):
+        box += device.cell.dbbox_per_layer(layout.layer(*layer)).to_itype(layout.dbu)
+    return box
+
+
+def _column_x(width, column_width, left):
+    return left + tech.snap((column_width - width) // 2)
+
+
+def draw(layout, name, stage, devices):
+    """Draw the stage test cell `name` from generated device cells {request: (cell name, gds)}."""
+    cell = layout.create_cell(name)
+    wrapped = {}
+    for role, request in zip(("MPS", "MP", "MN", "MNS"), stage.requests()):
+        cell_name, gds = devices[request]
+        generated = import_cell(layout, gds, cell_name)
+        wrapped[role] = wrap(layout, request, generated, f"{name}_{role.lower()}")
+    bodies = {role: extent(device) for role, device in wrapped.items()}
+
+    # columns: starving devices left, inverter devices right, each centred in its column
+    left_width = max(bodies["MPS"].width(), bodies["MNS"].width())
+    right_width = max(bodies["MP"].width(), bodies["MN"].width())
+    right_left = left_width + COLUMN_GAP
+
+    placed = {}
+    for role, column_left, column_width in (("MNS", 0, left_width), ("MN", right_left, right_width)):
+        body = bodies[role]
+        x = _column_x(body.width(), column_width, column_left) - body.left
+        placed[role] = place(cell, wrapped[role], db.Trans(x, -body.bottom), role)
+    nmos_top = max(placed[r].extent.top for r in ("MNS", "MN"))
+    nmos_top = max(nmos_top, max(bodies[r].height() for r in ("MNS", "MN")))
+
+    # pmos row mirrored, so that gates face the nmos gates and sources face the rail
+    for role, column_left, column_width in (("MPS", 0, left_width), ("MP", right_left, right_width)):
+        body = bodies[role]
+        x = _column_x(body.width(), column_width, column_left) - body.left
+        y = nmos_top + ROW_GAP + body.top
+        placed[role] = place(cell, wrapped[role], db.Trans(db.Trans.M0, x, y), role)
+
+    def body_of(role):
+        return bodies[role].transformed(placed[role].trans)
+
+    pmos_box = body_of("MPS") + body_of("MP")
+    ntap = guard.ring(cell, pmos_box, "ntap", "VDD", gap=RING_GAP, pin=False)
+    ntap_outer = ntap.box()
+    well = guard.well_margin()
+    everything = pmos_box + body_of("MNS") + body_of("MN") + ntap_outer.enlarged(well, well)
+    ptap = guard.ring(cell, everything, "ptap", "VSS", gap=RING_GAP)
+    ptap_outer = ptap.box()
+    margin = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
+    route.rect(cell, tech.THICKGATEOX, ptap_outer.enlarged(margin, margin))
+
+    _route(cell, placed, ntap_outer, ptap_outer, left_width + COLUMN_GAP // 2)
+    return cell, [ntap, ptap]
+
+
+def _route(cell, placed, ntap_outer, ptap_outer, gap_x):
+    mps, mp, mn, mns = (placed[r] for r in ("MPS", "MP", "MN", "MNS"))
+    gap_x = tech.snap(gap_x)
+    half_ring = guard.RING_WIDTH // 2
+
+    # rails
+    source = mps.box("S")
+    route.box(cell, tech.METAL1, source.left, source.bottom, source.right, ntap_outer.top - half_ring)
+    source = mns.box("S")
+    route.box(cell, tech.METAL1, source.left, ptap_outer.bottom + half_ring, source.right, source.top)
+    route.label(cell, tech.METAL1, guard.side(ntap_outer, "top"), "VDD")
+
+    # starving drains to inverter sources, through the column gap
+    for starve, invert in ((mps, mp), (mns, mn)):
+        drain, source = starve.box("D"), invert.box("S")
+        via_x = tech.snap(source.left + route.VIA_PAD // 2)
+        route.wire(cell, tech.METAL2, (drain.right, drain.center().y), (gap_x, drain.center().y), WIRE)
+        route.wire(cell, tech.METAL2, (gap_x, drain.center().y), (gap_x, source.center().y), WIRE)
+        route.wire(cell, tech.METAL2, (gap_x, source.center().y), (via_x, source.center().y), WIRE)
+        route.via(cell, tech.VIA1, via_x, source.center().y)
+
+    # input: both inverter gates on one Metal2 column
+    upper, lower = mp.box("G"), mn.box("G")
+    in_x = tech.snap(max(upper.left, lower.left) + (min(upper.right, lower.right) - max(upper.left, lower.left)) // 2)
+    for gate in (upper, lower):
+        route.via(cell, tech.VIA1, in_x, gate.center().y)
+    pin = route.wire(cell, tech.METAL2, (in_x, upper.center().y), (in_x, lower.center().y), WIRE)
+    route.label(cell, tech.METAL2, pin, "IN")
+
+    # output: both inverter drains to one Metal2 column right of the devices
+    out_x = tech.snap(max(mp.box("D").right, mn.box("D").right) + 600)
+    for drain in (mp.box("D"), mn.box("D")):
+        route.wire(cell, tech.METAL2, (drain.right, drain.center().y), (out_x, drain.center().y), WIRE)
+    pin = route.wire(cell, tech.METAL2, (out_x, mp.box("D").center().y), (out_x, mn.box("D").center().y), WIRE)
+    route.label(cell, tech.METAL2, pin, "OUT")
+
+    route.label(cell, tech.METAL1, mps.box("G"), "VBP")
+    route.label(cell, tech.METAL1, mns.box("G"), "VBN")
