@@ -29,9 +29,11 @@ class Kind:
 
 
 KINDS = {
-    "sg13_hv_nmos": Kind("sg13_hv_nmos", "hvn", "ihp-sg13g2-fet.tcl", 0.45, 20.0, 0.3, 50.0, 32),
-    "sg13_hv_pmos": Kind("sg13_hv_pmos", "hvp", "ihp-sg13g2-fet.tcl", 0.40, 20.0, 0.3, 50.0, 32),
+    "sg13_hv_nmos": Kind("sg13_hv_nmos", "hvn", "ihp-sg13g2-fet.tcl", 0.45, 20.0, 0.3, 10.0, 32),
+    "sg13_hv_pmos": Kind("sg13_hv_pmos", "hvp", "ihp-sg13g2-fet.tcl", 0.40, 20.0, 0.3, 10.0, 32),
 }
+
+# finger widths stop at 10 um, the top of the models' width range
 
 # the wrapper draws its own straps, so the generator leaves vias out and puts gate contacts on top only
 FIXED = {"viasrc": 0, "viadrn": 0, "viagate": 0, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1}

@@ -84,4 +84,5 @@ def label(cell, metal, box_, text):
     layout = cell.layout()
     cell.shapes(layout.layer(*tech.PINS[metal])).insert(box_)
     centre = box_.center()
-    cell.shapes(layout.layer(*tech.TEXTS[metal])).insert(db.Text(text, db.Trans(centre.x, centre.y)))
+    x, y = centre.x - centre.x % tech.GRID, centre.y - centre.y % tech.GRID
+    cell.shapes(layout.layer(*tech.TEXTS[metal])).insert(db.Text(text, db.Trans(x, y)))

@@ -1,0 +1,80 @@
+"""Post script of the stage bench: delay error of the hand model against simulation, per cell."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from badtile import sizing  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+FIGURE_START = re.compile(r"^\s*(stage_\w+|bench_\w+)\s*=")
+
+
+class BenchLogError(RuntimeError):
+    pass
+
+
+def read_figures(text):
+    """Every `name = number` line; a line that starts like a figure but does not parse is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif FIGURE_START.match(line):
+            raise BenchLogError(f"line {number} of the log is not 'name = number': {line.strip()!r}")
+    return figures
+
+
+def delay_errors(figures, stages, vdd):
+    """{cell: (rise error %, fall error %, worst %)} from the measured delays and the hand model."""
+    for name in ("bench_current_ua", "bench_load_ff"):
+        if name not in figures:
+            raise BenchLogError(f"the log has no {name}")
+    current = figures["bench_current_ua"] * 1e-6
+    load = figures["bench_load_ff"] * 1e-15
+    errors = {}
+    for cell, stage in stages.items():
+        measured = []
+        for edge in ("rise", "fall"):
+            name = f"{cell}_{edge}_ns"
+            if name not in figures:
+                raise BenchLogError(f"the log has no {name}; the delay was not measured")
+            if not figures[name] > 0:
+                raise BenchLogError(f"{name} = {figures[name]} is not a delay")
+            measured.append(figures[name] * 1e-9)
+        model = sizing.stage_delays(stage, current, load, vdd)
+        rise, fall = (100 * (m - s) / s for m, s in zip(model, measured))
+        errors[cell] = (rise, fall, max(abs(rise), abs(fall)))
+    return errors
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    log = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise BenchLogError("SIGNOFF_VDD is not set")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        text = log.read_text()
+        from badtile.build import load_recipes
+
+        stages = {name: recipe[1] for name, recipe in load_recipes(ROOT / "cells").items() if recipe[0] == "stage"}
+        errors = delay_errors(read_figures(text), stages, vdd)
+    except (OSError, ValueError, BenchLogError) as error:
+        print(f"stage_delay: {error}", file=sys.stderr)
+        return 1
+    for cell, (rise, fall, worst) in errors.items():
+        print(f"{cell}_rise_error_pct = {rise:.2f}")
+        print(f"{cell}_fall_error_pct = {fall:.2f}")
+        print(f"delay_error_pct = {worst:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the oscillator pair was read by reviewers who had no part in it, with only the statement of work and the plan in hand. Each finding below is a case they worked through and could show to fail. The plan and the locked limits were changed for every finding marked with a fix. The last column names the test or sign-off run that keeps each finding covered, or, where that part is not built yet, the row of ``signoff/pending`` that stays open until it is.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One 62 kOhm resistor between the follower sources gives i1 - i2 = 2 Vid / R = I_ref at 250 mV, so the sense ring gets no current at -250 mV and the 0.5 I_ref point of the linearity sweep reads a dead ring.
+     - blocker
+     - R_V of about 125 kOhm, so that Id = 0.5 I_ref at 250 mV.
+     - Not built yet (``unbuilt:block:vtoi``). The hand calculation of the V-to-I gain goes into doc/design.rst and is compared with the end points of the ``linearity`` bench at typical (``ringpair:spec:ratio_linearity``).
+   * - D2
+     - Two nearly equal rings can pull into lock and read a ratio of exactly 1 over a band of control current. A 13-point sweep passes a lock of up to 4 % half-width, and a lock hides mismatch in the Monte Carlo row.
+     - major
+     - Linearity points also at 0.98, 0.99, 1.01 and 1.02 I_ref, cap_cmim decoupling on the shared mirror gate line and each ring's bias lines, a coupling study over windows longer than the beat period, and the phase drift between OUTS and OUTR printed for each Monte Carlo sample.
+     - Not built yet (``ringpair:spec:ratio_linearity``, ``ringpair:spec:ratio_mismatch``). doc/coupling.rst will hold the study and the run that made it.
+   * - D3
+     - A ring that never starts has no settled period, so a start-up script that prints the end of its window passes any window shorter than 20 us.
+     - major
+     - The ``startup`` bench runs 8 us. A ring without three settled periods prints no figure and a log line that names the output, so the row fails.
+     - Not built yet (``ringpair:spec:startup``, ``ringpair:faults:stage_short_startup``). The start-up script gets pytest cases for a dead ring, a late ring and a normal one.
+   * - D4
+     - A mirror built from whole units cannot draw an output 5 % wide, and a device cache keyed on parameters alone serves a patched generator from the cache.
+     - major
+     - A unit width for each mirror output, ``build = "make"`` on every fault, and a cache key that covers the code and Tcl that make a device.
+     - The cache key: ``tests/test_magic.py`` (``test_changed_generator_gives_new_key`` changes badtile's own Tcl, ``test_changed_kit_generator_gives_new_key`` changes the kit's generator file). The mirror and the fault are not built yet (``unbuilt:primitive:mirror``, ``ringpair:faults:sense_mirror_5pct``).
+   * - D5
+     - 50 fF of MIM gives 4.7 to 5.6 MHz at typical instead of 4.1 MHz, and leaves 1 to 16 % to the 10 MHz limit at ss_bcs.
+     - major
+     - About 65 fF of MIM, with the hand model calibrated before the rings are sized. Buffers and counter accept 15 MHz.
+     - The stage part of the hand model is held to the ``stage`` bench by ``primitives:spec:stage_delay_prediction`` at five corners. The ring frequency is not built yet (``ringpair:spec:sizing_prediction``, ``ringpair:spec:ref_frequency``).
+   * - D6
+     - At 4.3 s per simulated microsecond the plan's benches need 76 to 110 core-minutes, and CI does not close.
+     - blocker
+     - One short form for every frequency bench, measured on the extracted block before the benches are finished.
+     - The closing note of each block issue gives the seconds per simulated microsecond and the core-minutes of ``signoff run``. Not built yet for the block (``unbuilt:block:ringpair_layout``).
+   * - D7
+     - At 0.4 V of overdrive on each starving device the stage needs 2.81 V at tt and 2.97 V at ss_bcs, so at 2.7 V the inverter devices set the current.
+     - major
+     - Ring bias diodes and starving devices run at 0.25 V of overdrive or less at 1.5 I_ref and get their matching from area.
+     - The stage test cell ``stage_m`` carries the ring's sizes and is held to the ``stage`` bench at ss_wcs and ss_bcs (2.7 V). The linearity row at those corners is not built yet (``ringpair:spec:ratio_linearity``).
+   * - D8
+     - An nmos flipped voltage follower keeps both devices saturated over the VDD/2 common mode (1.225 V to 1.925 V) only with about 0.72 V of threshold, where the hv nmos has about 0.5 V.
+     - major
+     - A level-shifting source follower ahead of each V-to-I input, or a complementary input, with the headroom condition written in doc/design.rst.
+     - Not built yet (``unbuilt:block:vtoi``). The second review found that this fix does not widen the window (case S1 below).
+   * - D9
+     - The only measured linearity miss (1.16 % of span) was at ff, 125 C, 3.6 V, a point that no corner ran.
+     - major
+     - ff_bcs runs at 3.6 V and 125 C, ss_wcs at 2.7 V and -40 C, and the linearity budget is 0.45 % for the rings, 0.25 % for the V-to-I and 0.1 % for coupling.
+     - The corners in the locked limits. The row is not built yet (``ringpair:spec:ratio_linearity``).
+   * - D10
+     - The ring nmos diode sets both edge currents, so the mismatch budget read 0.56 % where it is 0.65 to 0.70 %.
+     - minor
+     - Ring nmos diodes and the nmos mirror to the pmos diode get at least 800 um2, and the budget was recomputed.
+     - Not built yet (``ringpair:spec:ratio_mismatch``).
+   * - D11
+     - Magic's resistance extraction can fail on cells that hold only rppd and cap_cmim.
+     - minor
+     - Those test cells use ``parasitics = "c"``, and the configuration says that wire resistance is left out there.
+     - Not built yet (``unbuilt:primitive:resistor_array``, ``unbuilt:primitive:capacitor_array``).
+   * - D12
+     - A via removed from a gate net that is tied elsewhere leaves LVS clean, and a cache keyed on parameters hides a patched generator.
+     - minor
+     - The bias_gate_via fault removes the only via between the bias mirror's gate and its net. The cache key covers the generating code (D4).
+     - The cache key as in D4. The fault is not built yet (``ringpair:faults:bias_gate_via``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised the cases below. Nothing was simulated for them, because neither part is built yet. Each rule is written into the pending row of the part that must meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A flipped voltage follower lets its input device's source move only over Vt - Vov of the input device, about 0.5 V at tt and less at ff and 125 C. One die must accept 1.225 V to 1.925 V (about 0.6 V at the sources after body effect), and a fixed level shift at the input only moves that window. With a pmos shifter the nmos pair's source lands near VDD/2, above its drain at about 1.0 V, so the pair leaves saturation.
+     - major
+     - The level shifter goes inside each follower's loop, between the input device's drain and the feedback gate, with headroom checked at ss and ff at 2.7 V and at 3.6 V.
+     - Not built yet. The rule stands in the reason of ``unbuilt:block:vtoi``, and the case stays open there until a DC sweep of the V-to-I over common mode at those four points is run.
+   * - S2
+     - The linearity bench steps Vid by the nominal formula, and nothing checks the control current that results. A V-to-I at 85 % of its gain spans only 0.575 to 1.425 I_ref, and a bow of 1.16 % of span then reads about 0.99 % and passes.
+     - major
+     - At each corner the end-point ratios are compared with those of the extracted ring driven at 0.5, 1 and 1.5 times that corner's I_ref, and no figure is given where the sweep falls short.
+     - Not built yet. The rule stands in the reason of ``ringpair:spec:ratio_linearity``.
+
+Not reached by the reviewers, and left to a run each once the block exists: V-to-I headroom at 2.7 V, ss, -40 C; V-to-I clipping at 250 mV within its current budget; output-buffer crowbar current at slow ring edges; start-up with the bias decoupling caps in place; rppd voltage nonlinearity; and the equal-current ratio against supply through channel-length modulation of the V-to-I output.

@@ -1,0 +1,114 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from badtile import build, route, tech
+from badtile.device import import_cell, wrap
+from badtile.magic import Request
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, device_cache):
+    out = tmp_path_factory.mktemp("build")
+    recipes = build.load_recipes(build.ROOT / "cells")
+    devices = device_cache.get([r for _, stage in recipes.values() for r in stage.requests()])
+    for name, recipe in recipes.items():
+        build.build_cell(name, recipe, devices, out)
+    return out, list(recipes)
+
+
+def flat_region(cell, layer):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
+
+
+def test_every_shape_on_grid(built):
+    out, names = built
+    for name in names:
+        layout = db.Layout()
+        layout.read(str(out / "gds" / f"{name}.gds"))
+        top = layout.top_cell()
+        for index in layout.layer_indexes():
+            for shape in top.begin_shapes_rec(index).each():
+                box = shape.shape().bbox().transformed(shape.trans())
+                for value in (box.left, box.bottom, box.right, box.top):
+                    assert value % tech.GRID == 0, f"{name} layer {layout.get_info(index)} at {box}"
+
+
+def test_vias_enclosed_by_both_metals(built):
+    out, names = built
+    for name in names:
+        layout = db.Layout()
+        layout.read(str(out / "gds" / f"{name}.gds"))
+        top = layout.top_cell()
+        for level, cut in enumerate(tech.VIAS):
+            vias = flat_region(top, cut)
+            for metal in (tech.METALS[level], tech.METALS[level + 1]):
+                outside = vias - flat_region(top, metal)
+                assert outside.is_empty(), f"{name}: {cut.name} not inside {metal.name} at {outside}"
+
+
+def test_every_port_labelled_on_metal(built):
+    out, names = built
+    for name in names:
+        layout = db.Layout()
+        layout.read(str(out / "gds" / f"{name}.gds"))
+        top = layout.top_cell()
+        labels = {}
+        for metal in tech.METALS:
+            for shape in top.shapes(layout.layer(*tech.TEXTS[metal])).each():
+                point = db.Point(shape.text.x, shape.text.y)
+                metal_there = flat_region(top, metal).interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+                assert not metal_there.is_empty(), f"{name}: label {shape.text_string} is not over {metal.name}"
+                labels[shape.text_string] = metal
+        assert set(labels) == {"IN", "OUT", "VBP", "VBN", "VDD", "VSS"}
+
+
+def test_ring_record_beside_gds(built):
+    out, names = built
+    for name in names:
+        record = json.loads((out / "gds" / f"{name}.rings.json").read_text())
+        assert record["cell"] == name
+        assert [ring["kind"] for ring in record["rings"]] == ["ntap", "ptap"]
+        assert [ring["net"] for ring in record["rings"]] == ["VDD", "VSS"]
+
+
+def test_terminals_where_drawn(device_cache):
+    request = Request("sg13_hv_nmos", 6, 1, 3)
+    layout = db.Layout()
+    cell_name, gds = device_cache.get([request])[request]
+    device = wrap(layout, request, import_cell(layout, gds, cell_name), "wrapped")
+    metal1 = flat_region(device.cell, tech.METAL1)
+    strips = device.strips
+    assert len(strips) == 4
+
+    gate_layer, gate = device.terminals["G"]
+    source_layer, source = device.terminals["S"]
+    drain_layer, drain = device.terminals["D"]
+    assert (gate_layer, source_layer, drain_layer) == (tech.METAL1, tech.METAL1, tech.METAL2)
+    assert gate.bottom > device.activ.top and source.top < device.activ.bottom
+
+    # sources (odd strips) reach the source strap on Metal1, drains (even strips) do not
+    for index, strip in enumerate(strips):
+        piece = metal1.interacting(db.Region(strip)).merged()
+        touches_source = not piece.interacting(db.Region(source)).is_empty()
+        assert touches_source == (index % 2 == 1)
+
+    vias = flat_region(device.cell, tech.VIA1)
+    for index, strip in enumerate(strips):
+        assert (not vias.interacting(db.Region(strip)).is_empty()) == (index % 2 == 0)
+    assert (vias - db.Region(drain)).is_empty()
+
+
+def test_wire_refuses_diagonal():
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    with pytest.raises(ValueError, match="neither horizontal nor vertical"):
+        route.wire(cell, tech.METAL2, (0, 0), (100, 100))
+
+
+def test_via_refuses_off_grid():
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    with pytest.raises(ValueError, match="off the 5 dbu grid"):
+        route.via(cell, tech.VIA1, 3, 0)

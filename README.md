@@ -1,0 +1,40 @@
+# badtile
+
+badtile lays out analog primitives on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), and the ratiometric ring oscillator pair built from them for a resistive-sensor temperature-to-digital converter. Device cells come from Magic's ihp-sg13g2 generators, driven by Tcl that the library writes. Placement, guard rings and routing are klayout.db code, and every layout is written together with a SPICE netlist of what was drawn.
+
+## Use
+
+    make            # every layout and netlist from source, into build/
+    make check      # the tests, then signoff run signoff/primitives.toml, then the open items
+
+`make test` runs pytest alone. `make picture CELL=stage_m` writes a PNG of a built test cell beside its GDS. `make lock` copies the locked limits from the shared folder beside a developer's clone, and is never run in CI.
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`) | device generators, DRC and LVS decks, ngspice models |
+| Magic | device cells (`sg13_hv_nmos`, `sg13_hv_pmos`) and extraction |
+| KLayout and its Python module `klayout.db` | placement, routing, guard rings, GDS |
+| ngspice | benches |
+| xschem | bench schematics, netlisted by `make` |
+| OpenVAF | the Verilog-A model of the pair (not written yet) |
+| `signoff` | sign-off: DRC, LVS, extraction and the specification's benches |
+
+The Python packages are klayout, numpy and scipy, with pytest for the tests, all served by PyPI. `.ci/run` installs the project with `pip install -e ".[test]"` and runs `make check`.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| badtile/ | the library |
+| cells/ | test-cell recipes, three sizes of each primitive |
+| xschem/ | bench schematics, symbols and the project's xschemrc |
+| benches/ | post scripts of the benches |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| doc/ | design review and design notes |
+| tests/ | pytest; cases/ for own inputs, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
+
+Device GDS files are cached in build/devices under a key of the device's kind, its parameters and a hash of the code and Tcl that make it. Each test cell is written to build/gds/CELL.gds with its ring frames in build/gds/CELL.rings.json, and its drawn netlist to build/drawn/CELL.spice, which sign-off uses as the LVS schematic.
