@@ -25,8 +25,12 @@ test:
 signoff: all
 	signoff run signoff/primitives.toml
 
+rings: layouts
+	$(PYTHON) -m badtile.rings $(BUILD)/gds/*.gds
+
 check: all
 	$(MAKE) test
+	$(MAKE) rings
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(empty)"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from badtile import starved, tech
+from badtile import tech
 from badtile.magic import DeviceCache, MagicError
 from badtile.device import LayoutError
 
@@ -21,22 +21,21 @@ def load_recipes(folder):
         spec = importlib.util.spec_from_file_location(f"cells_{path.stem}", path)
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
-        for name, stage in getattr(module, "STAGES", {}).items():
+        for name, recipe in getattr(module, "CELLS", {}).items():
             if name in recipes:
                 raise ValueError(f"cell {name} is defined twice in {folder}")
-            recipes[name] = ("stage", stage)
+            recipes[name] = recipe
     return recipes
 
 
 def build_cell(name, recipe, devices, out):
-    kind, stage = recipe
     layout = db.Layout()
     layout.dbu = tech.DBU
-    cell, frames = starved.draw(layout, name, stage, devices)
+    cell, frames = recipe.draw(layout, name, devices)
     for folder in ("gds", "drawn"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(out / "gds" / f"{name}.gds"))
-    starved.circuit(name, stage).write(
+    recipe.circuit(name).write(
         out / "drawn" / f"{name}.spice", header=f"{name}: netlist of what badtile drew, written by badtile.build"
     )
     rings = {"cell": name, "rings": [frame.record() for frame in frames]}
@@ -56,7 +55,7 @@ def main(argv=None):
         if unknown:
             raise ValueError(f"no recipe for {', '.join(unknown)}; known cells: {', '.join(recipes)}")
         chosen = {name: recipes[name] for name in (args.cells or recipes)}
-        requests = [request for _, stage in chosen.values() for request in stage.requests()]
+        requests = [request for recipe in chosen.values() for request in recipe.requests()]
         devices = DeviceCache(out / "devices").get(requests)
         for name, recipe in chosen.items():
             build_cell(name, recipe, devices, out)

@@ -62,6 +62,15 @@ class Device:
     def is_pmos(self):
         return self.request.kind.endswith("pmos")
 
+    @property
+    def body(self):
+        """Drawn body: Activ, poly and metal, without wells, implants and thick oxide."""
+        layout = self.cell.layout()
+        box = db.Box()
+        for layer in (tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2):
+            box += self.cell.dbbox_per_layer(layout.layer(*layer)).to_itype(layout.dbu)
+        return box
+
 
 def wrap(layout, request, generated, name):
     """Build the wrapper cell `name` around the generated device cell."""
@@ -125,8 +134,22 @@ class Placed:
         return self.device.activ.transformed(self.trans)
 
     @property
-    def extent(self):
-        return self.device.cell.bbox().transformed(self.trans)
+    def body(self):
+        return self.device.body.transformed(self.trans)
+
+
+def make(layout, request, devices, name):
+    """Wrapped device `name` from the generated cells {request: (cell name, gds)}."""
+    cell_name, gds = devices[request]
+    return wrap(layout, request, import_cell(layout, gds, cell_name), name)
+
+
+def place_at(parent, device, left, bottom, name, mirror=False):
+    """Place so that the device body's lower left corner lands on (left, bottom)."""
+    body = device.body
+    if mirror:
+        return place(parent, device, db.Trans(db.Trans.M0, left - body.left, bottom + body.top), name)
+    return place(parent, device, db.Trans(left - body.left, bottom - body.bottom), name)
 
 
 def place(parent, device, trans, name):

@@ -68,6 +68,12 @@ def _contacts(cell, outer, width):
             cell.shapes(layer).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
 
 
+def thick_oxide(cell, outer):
+    """One ThickGateOx box over everything inside the outermost ring, so no device edge meets an oxide edge."""
+    margin = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
+    return route.rect(cell, tech.THICKGATEOX, outer.enlarged(margin, margin))
+
+
 def ring(cell, enclosed, kind, net, gap=1000, width=RING_WIDTH, pin=True):
     """A tap ring whose inner edge lies `gap` outside the box `enclosed`; returns its Frame."""
     if kind not in ("ptap", "ntap"):

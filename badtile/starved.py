@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from badtile import guard, route, tech
-from badtile.device import import_cell, place, wrap
+from badtile.device import make, place
 from badtile.magic import Request
 from badtile.netlist import Circuit
 
@@ -31,6 +31,12 @@ class StageSizes:
     def requests(self):
         return [self.starve_p, self.invert_p, self.invert_n, self.starve_n]
 
+    def draw(self, layout, name, devices):
+        return draw(layout, name, self, devices)
+
+    def circuit(self, name):
+        return circuit(name, self)
+
 
 def sizes(starve_p, invert_p, invert_n, starve_n):
     """Sizes as (w, l, nf) tuples in um."""
@@ -54,15 +60,6 @@ def circuit(name, stage):
     return netlist
 
 
-def extent(device):
-    """Drawn body of a wrapped device: Activ, poly and metal, without wells and implants."""
-    layout = device.cell.layout()
-    box = db.Box()
-    for layer in (tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2):
-        box += device.cell.dbbox_per_layer(layout.layer(*layer)).to_itype(layout.dbu)
-    return box
-
-
 def _column_x(width, column_width, left):
     return left + tech.snap((column_width - width) // 2)
 
@@ -70,12 +67,11 @@ def _column_x(width, column_width, left):
 def draw(layout, name, stage, devices):
     """Draw the stage test cell `name` from generated device cells {request: (cell name, gds)}."""
     cell = layout.create_cell(name)
-    wrapped = {}
-    for role, request in zip(("MPS", "MP", "MN", "MNS"), stage.requests()):
-        cell_name, gds = devices[request]
-        generated = import_cell(layout, gds, cell_name)
-        wrapped[role] = wrap(layout, request, generated, f"{name}_{role.lower()}")
-    bodies = {role: extent(device) for role, device in wrapped.items()}
+    wrapped = {
+        role: make(layout, request, devices, f"{name}_{role.lower()}")
+        for role, request in zip(("MPS", "MP", "MN", "MNS"), stage.requests())
+    }
+    bodies = {role: device.body for role, device in wrapped.items()}
 
     # columns: starving devices left, inverter devices right, each centred in its column
     left_width = max(bodies["MPS"].width(), bodies["MNS"].width())
@@ -87,8 +83,7 @@ def draw(layout, name, stage, devices):
         body = bodies[role]
         x = _column_x(body.width(), column_width, column_left) - body.left
         placed[role] = place(cell, wrapped[role], db.Trans(x, -body.bottom), role)
-    nmos_top = max(placed[r].extent.top for r in ("MNS", "MN"))
-    nmos_top = max(nmos_top, max(bodies[r].height() for r in ("MNS", "MN")))
+    nmos_top = max(placed[r].body.top for r in ("MNS", "MN"))
 
     # pmos row mirrored, so that gates face the nmos gates and sources face the rail
     for role, column_left, column_width in (("MPS", 0, left_width), ("MP", right_left, right_width)):
@@ -107,8 +102,7 @@ def draw(layout, name, stage, devices):
     everything = pmos_box + body_of("MNS") + body_of("MN") + ntap_outer.enlarged(well, well)
     ptap = guard.ring(cell, everything, "ptap", "VSS", gap=RING_GAP)
     ptap_outer = ptap.box()
-    margin = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
-    route.rect(cell, tech.THICKGATEOX, ptap_outer.enlarged(margin, margin))
+    guard.thick_oxide(cell, ptap_outer)
 
     _route(cell, placed, ntap_outer, ptap_outer, left_width + COLUMN_GAP // 2)
     return cell, [ntap, ptap]

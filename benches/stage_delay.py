@@ -63,8 +63,9 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         text = log.read_text()
         from badtile.build import load_recipes
+        from badtile.starved import StageSizes
 
-        stages = {name: recipe[1] for name, recipe in load_recipes(ROOT / "cells").items() if recipe[0] == "stage"}
+        stages = {name: recipe for name, recipe in load_recipes(ROOT / "cells").items() if isinstance(recipe, StageSizes)}
         errors = delay_errors(read_figures(text), stages, vdd)
     except (OSError, ValueError, BenchLogError) as error:
         print(f"stage_delay: {error}", file=sys.stderr)

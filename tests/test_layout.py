@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from badtile import build, route, tech
+from badtile import build, rings, route, tech
 from badtile.device import import_cell, wrap
 from badtile.magic import Request
 
@@ -12,10 +12,10 @@ from badtile.magic import Request
 def built(tmp_path_factory, device_cache):
     out = tmp_path_factory.mktemp("build")
     recipes = build.load_recipes(build.ROOT / "cells")
-    devices = device_cache.get([r for _, stage in recipes.values() for r in stage.requests()])
+    devices = device_cache.get([r for recipe in recipes.values() for r in recipe.requests()])
     for name, recipe in recipes.items():
         build.build_cell(name, recipe, devices, out)
-    return out, list(recipes)
+    return out, recipes
 
 
 def flat_region(cell, layer):
@@ -61,7 +61,7 @@ def test_every_port_labelled_on_metal(built):
                 metal_there = flat_region(top, metal).interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
                 assert not metal_there.is_empty(), f"{name}: label {shape.text_string} is not over {metal.name}"
                 labels[shape.text_string] = metal
-        assert set(labels) == {"IN", "OUT", "VBP", "VBN", "VDD", "VSS"}
+        assert sorted(labels) == sorted(names[name].circuit(name).ports), name
 
 
 def test_ring_record_beside_gds(built):
@@ -69,8 +69,11 @@ def test_ring_record_beside_gds(built):
     for name in names:
         record = json.loads((out / "gds" / f"{name}.rings.json").read_text())
         assert record["cell"] == name
-        assert [ring["kind"] for ring in record["rings"]] == ["ntap", "ptap"]
-        assert [ring["net"] for ring in record["rings"]] == ["VDD", "VSS"]
+        assert record["rings"], name
+        if name.startswith("stage"):
+            assert [ring["kind"] for ring in record["rings"]] == ["ntap", "ptap"]
+            assert [ring["net"] for ring in record["rings"]] == ["VDD", "VSS"]
+        assert rings.check(out / "gds" / f"{name}.gds")[1] == []
 
 
 def test_terminals_where_drawn(device_cache):
@@ -112,3 +115,43 @@ def test_via_refuses_off_grid():
     cell = layout.create_cell("top")
     with pytest.raises(ValueError, match="off the 5 dbu grid"):
         route.via(cell, tech.VIA1, 3, 0)
+
+
+def metal_nets(layout, top):
+    """Connectivity of Metal1 to Metal4 through their vias, as KLayout's netlist extractor sees it."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = [l2n.make_layer(layout.layer(*m), m.name) for m in tech.METALS]
+    vias = [l2n.make_layer(layout.layer(*v), v.name) for v in tech.VIAS]
+    for level, metal in enumerate(metals):
+        l2n.connect(metal)
+        if level < len(vias):
+            l2n.connect(vias[level])
+            l2n.connect(metal, vias[level])
+            l2n.connect(vias[level], metals[level + 1])
+    l2n.extract_netlist()
+    return l2n, metals
+
+
+@pytest.mark.parametrize("name", ["route_m2", "route_m3", "route_m4"])
+def test_route_joins_drain_to_gate(built, name):
+    out, recipes = built
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    l2n, metals = metal_nets(layout, top)
+
+    # the route cell places MA first and MB second, each a wrapped device instance
+    instances = sorted(top.each_inst(), key=lambda inst: inst.trans.disp.x)
+    first, second = instances[0], instances[1]
+    device = first.cell
+    drain = [s.box for s in device.shapes(layout.layer(*tech.METAL2)).each()][0].transformed(first.trans)
+    gate = max((s.box for s in device.shapes(layout.layer(*tech.METAL1)).each()), key=lambda b: b.top).transformed(second.trans)
+    first_gate = max((s.box for s in device.shapes(layout.layer(*tech.METAL1)).each()), key=lambda b: b.top).transformed(first.trans)
+
+    net_drain = l2n.probe_net(metals[1], drain.center())
+    net_gate = l2n.probe_net(metals[0], gate.center())
+    net_input = l2n.probe_net(metals[0], first_gate.center())
+    assert net_drain is not None and net_gate is not None
+    assert net_drain.cluster_id == net_gate.cluster_id
+    assert net_input.cluster_id != net_drain.cluster_id
+    assert recipes[name].length > 0

@@ -12,7 +12,7 @@ def cards(text):
 
 def test_drawn_stage_against_hand_written():
     recipes = build.load_recipes(build.ROOT / "cells")
-    drawn = starved.circuit("stage_m", recipes["stage_m"][1]).spice()
+    drawn = recipes["stage_m"].circuit("stage_m").spice()
     assert cards(drawn) == cards((CASES / "stage_m.spice").read_text())
 
 

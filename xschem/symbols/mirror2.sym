@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=mirror_1x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+L 4 0 -80 0 -60 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=OUT1 dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=OUT2 dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+T {IN} -55 -5 0 0 0.2 0.2 {}
+T {OUT1} 55 -25 0 1 0.2 0.2 {}
+T {OUT2} 55 15 0 1 0.2 0.2 {}
+T {VDD} 5 -55 0 0 0.2 0.2 {}
+T {@name} 65 -75 0 0 0.2 0.2 {}
+T {@cell} -20 30 0 0 0.25 0.25 {}
