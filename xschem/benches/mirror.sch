@@ -102,4 +102,4 @@ let ratio_error_pct = 100*abs(i(vout1_1x4)/(4*i(vin_1x4)) - 1)
 print ratio_error_pct
 .endc
 "}
-T {mirror ratio testbench, every output held at its own diode voltage} -260 -300 0 0 0.4 0.4 {}
+T {mirror ratio testbench, outputs held at the diode voltage} -260 -300 0 0 0.4 0.4 {}
