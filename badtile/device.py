@@ -39,8 +39,10 @@ def import_cell(layout, gds_path, cell_name):
     target = layout.create_cell(cell_name)
     target.copy_tree(tops[0])
     # the generator's labels would name nets inside the device, so they are dropped
-    for text in (tech.METAL1_TEXT,):
-        target.shapes(layout.layer(*text)).clear()
+    for index in layout.layer_indexes():
+        shapes = target.shapes(index)
+        for text in list(shapes.each(db.Shapes.STexts)):
+            shapes.erase(text)
     return target
 
 
@@ -53,6 +55,7 @@ class Device:
     terminals: dict
     activ: db.Box
     strips: list = field(default_factory=list)
+    outline: db.Box = None
 
     @property
     def kind(self):
@@ -65,6 +68,8 @@ class Device:
     @property
     def body(self):
         """Drawn body: Activ, poly and metal, without wells, implants and thick oxide."""
+        if self.outline is not None:
+            return self.outline
         layout = self.cell.layout()
         box = db.Box()
         for layer in (tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2):
@@ -155,3 +160,45 @@ def place_at(parent, device, left, bottom, name, mirror=False):
 def place(parent, device, trans, name):
     parent.insert(db.CellInstArray(device.cell.cell_index(), trans))
     return Placed(device, trans, name)
+
+
+def wrap_resistor(layout, request, generated, name):
+    """A straight rppd with both end pads grown to via size; PLUS is the top end, MINUS the bottom."""
+    metal1 = sorted(_boxes(generated, layout.layer(*tech.METAL1)), key=lambda b: b.center().y)
+    implant = _boxes(generated, layout.layer(*tech.PSD))
+    if len(metal1) != 2 or len(implant) != 1:
+        raise LayoutError(f"{generated.name}: expected two end pads and one pSD box, found {len(metal1)} and {len(implant)}")
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(generated.cell_index(), db.Trans()))
+
+    # Magic leaves out EXTBlock, without which extraction finds no resistor; it covers the pSD box
+    route.rect(cell, tech.EXTBLOCK, implant[0])
+    bottom, top = metal1
+    grown_top = route.rect(cell, tech.METAL1, db.Box(top.left, top.bottom, top.right, top.bottom + route.VIA_PAD))
+    grown_bottom = route.rect(cell, tech.METAL1, db.Box(bottom.left, bottom.top - route.VIA_PAD, bottom.right, bottom.top))
+    terminals = {"PLUS": (tech.METAL1, grown_top), "MINUS": (tech.METAL1, grown_bottom)}
+    return Device(request, cell, terminals, implant[0], outline=implant[0] + grown_top + grown_bottom)
+
+
+def make_resistor(layout, request, devices, name):
+    cell_name, gds = devices[request]
+    return wrap_resistor(layout, request, import_cell(layout, gds, cell_name), name)
+
+
+def wrap_capacitor(layout, request, generated, name):
+    """A cap_cmim as generated: PLUS is the TopMetal1 top plate, MINUS the Metal5 bottom plate."""
+    plates = {}
+    for key, layer in (("PLUS", tech.TOPMETAL1), ("MINUS", tech.METAL5), ("MIM", tech.MIM)):
+        boxes = _boxes(generated, layout.layer(*layer))
+        if len(boxes) != 1:
+            raise LayoutError(f"{generated.name}: expected one {layer.name} box, found {len(boxes)}")
+        plates[key] = boxes[0]
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(generated.cell_index(), db.Trans()))
+    terminals = {"PLUS": (tech.TOPMETAL1, plates["PLUS"]), "MINUS": (tech.METAL5, plates["MINUS"])}
+    return Device(request, cell, terminals, plates["MIM"], outline=plates["MINUS"])
+
+
+def make_capacitor(layout, request, devices, name):
+    cell_name, gds = devices[request]
+    return wrap_capacitor(layout, request, import_cell(layout, gds, cell_name), name)

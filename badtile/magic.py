@@ -26,17 +26,22 @@ class Kind:
     finger_wmin: float
     finger_wmax: float
     fingers_max: int
+    fixed: tuple
 
 
+# the wrapper draws its own straps, so MOS generators leave vias out and put gate contacts on top only;
+# resistors get bar 0 (CntB.h1) and no ring, and a cap_cmim gets no guard, which would make it a cap_rfcmim
+MOS_FIXED = (("viasrc", 0), ("viadrn", 0), ("viagate", 0), ("guard", 0), ("topc", 1), ("botc", 0), ("full_metal", 1))
+RPPD_FIXED = (("nx", 1), ("snake", 0), ("bar", 0), ("guard", 0), ("vias", 0))
+CMIM_FIXED = (("nx", 1), ("ny", 1), ("guard", 0))
+
+# finger widths stop at 10 um, the top of the MOS models' width range
 KINDS = {
-    "sg13_hv_nmos": Kind("sg13_hv_nmos", "hvn", "ihp-sg13g2-fet.tcl", 0.45, 20.0, 0.3, 10.0, 32),
-    "sg13_hv_pmos": Kind("sg13_hv_pmos", "hvp", "ihp-sg13g2-fet.tcl", 0.40, 20.0, 0.3, 10.0, 32),
+    "sg13_hv_nmos": Kind("sg13_hv_nmos", "hvn", "ihp-sg13g2-fet.tcl", 0.45, 20.0, 0.3, 10.0, 32, MOS_FIXED),
+    "sg13_hv_pmos": Kind("sg13_hv_pmos", "hvp", "ihp-sg13g2-fet.tcl", 0.40, 20.0, 0.3, 10.0, 32, MOS_FIXED),
+    "rppd": Kind("rppd", "rppd", "ihp-sg13g2-res.tcl", 0.5, 100.0, 0.5, 20.0, 1, RPPD_FIXED),
+    "cap_cmim": Kind("cap_cmim", "cmim", "ihp-sg13g2-cap.tcl", 2.0, 30.0, 2.0, 30.0, 1, CMIM_FIXED),
 }
-
-# finger widths stop at 10 um, the top of the models' width range
-
-# the wrapper draws its own straps, so the generator leaves vias out and puts gate contacts on top only
-FIXED = {"viasrc": 0, "viadrn": 0, "viagate": 0, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1}
 
 
 def kind_of(name):
@@ -70,20 +75,28 @@ class Request:
         if not kind.lmin <= self.l <= kind.lmax:
             raise ValueError(f"{self.kind} length={self.l:g} out of range {kind.lmin:g}..{kind.lmax:g} um")
         finger = self.w / self.nf
+        what = "finger width" if kind.fingers_max > 1 else "width"
         if not kind.finger_wmin <= finger <= kind.finger_wmax:
             raise ValueError(
-                f"{self.kind} finger width={finger:g} (w={self.w:g}, nf={self.nf}) out of range "
+                f"{self.kind} {what}={finger:g} (w={self.w:g}, nf={self.nf}) out of range "
                 f"{kind.finger_wmin:g}..{kind.finger_wmax:g} um"
             )
         _on_grid(self.l, "length", self.kind)
-        _on_grid(finger, "finger width", self.kind)
+        _on_grid(finger, what, self.kind)
 
     @property
     def finger_w(self):
         return round(self.w / self.nf, 4)
 
+    @property
+    def is_mos(self):
+        return self.kind.startswith("sg13_")
+
     def parameters(self):
-        return {"w": self.finger_w, "l": self.l, "nf": self.nf, **FIXED}
+        fixed = dict(kind_of(self.kind).fixed)
+        if self.is_mos:
+            return {"w": self.finger_w, "l": self.l, "nf": self.nf, **fixed}
+        return {"w": self.w, "l": self.l, **fixed}
 
 
 def generator_hash(kind_name):

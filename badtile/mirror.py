@@ -35,15 +35,15 @@ class Branch:
             )
 
 
-def pattern(branches):
-    """Branch index of every position in the row; the right half mirrors the left."""
-    halves = [branch.count // 2 for branch in branches]
-    placed = [0] * len(branches)
+def pattern(counts):
+    """Branch index of every position in a row of branches with these even counts; the right half mirrors the left."""
+    halves = [count // 2 for count in counts]
+    placed = [0] * len(counts)
     left = []
     for _ in range(sum(halves)):
         # the branch furthest behind its share goes next, earlier branches first on a tie
         index = min(
-            (i for i in range(len(branches)) if placed[i] < halves[i]),
+            (i for i in range(len(counts)) if placed[i] < halves[i]),
             key=lambda i: ((placed[i] + 0.5) / halves[i], i),
         )
         placed[index] += 1
@@ -80,6 +80,9 @@ class MatchedRow:
     def requests(self):
         return list(dict.fromkeys(branch.request for branch in self.branches))
 
+    def counts(self):
+        return [branch.count for branch in self.branches]
+
     def gate_nets(self):
         return list(dict.fromkeys(branch.gate for branch in self.branches))
 
@@ -92,14 +95,14 @@ class MatchedRow:
 
     def add_devices(self, circuit, bulk):
         number = 0
-        for index in pattern(self.branches):
+        for index in pattern(self.counts()):
             branch = self.branches[index]
             number += 1
             r = branch.request
             circuit.add(f"M{number}", r.kind, r.w, r.l, r.nf, d=branch.drain, g=branch.gate, s=self.source, b=bulk)
 
     def draw(self, layout, cell, name, devices):
-        positions = pattern(self.branches)
+        positions = pattern(self.counts())
         wrapped = {r: make(layout, r, devices, f"{name}_{index}") for index, r in enumerate(self.requests())}
         # each dummy copies its neighbour, so the row stays symmetric when branches differ in width
         requests = [self.branches[i].request for i in [positions[0]] + positions + [positions[-1]]]

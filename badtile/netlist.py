@@ -2,7 +2,12 @@
 
 from dataclasses import dataclass, field
 
-MOS_TERMINALS = ("d", "g", "s", "b")
+TERMINALS = {
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "rppd": ("plus", "minus", "bulk"),
+    "cap_cmim": ("plus", "minus"),
+}
 
 
 def _um(value):
@@ -19,8 +24,9 @@ class Instance:
     ng: int = 1
 
     def line(self):
-        pins = " ".join(self.nets[t] for t in MOS_TERMINALS)
-        return f"X{self.name} {pins} {self.kind} w={_um(self.w)} l={_um(self.l)} ng={self.ng}"
+        pins = " ".join(self.nets[t] for t in TERMINALS[self.kind])
+        fingers = f" ng={self.ng}" if self.kind.startswith("sg13_") else ""
+        return f"X{self.name} {pins} {self.kind} w={_um(self.w)} l={_um(self.l)}{fingers}"
 
 
 @dataclass
@@ -30,7 +36,9 @@ class Circuit:
     instances: list = field(default_factory=list)
 
     def add(self, name, kind, w, l, ng=1, **nets):
-        missing = [t for t in MOS_TERMINALS if t not in nets]
+        if kind not in TERMINALS:
+            raise ValueError(f"{self.name}.{name}: no netlist form for device kind {kind!r}")
+        missing = [t for t in TERMINALS[kind] if t not in nets]
         if missing:
             raise ValueError(f"{self.name}.{name}: terminals {missing} are not connected")
         if any(i.name == name for i in self.instances):

@@ -48,11 +48,26 @@ METAL4 = Layer("Metal4", 50, 0)
 METAL4_PIN = Layer("Metal4.pin", 50, 2)
 METAL4_TEXT = Layer("Metal4.text", 50, 25)
 EXTBLOCK = Layer("EXTBlock", 111, 0)
+MIM = Layer("MIM", 36, 0)
+VIA4 = Layer("Via4", 66, 0)
+METAL5 = Layer("Metal5", 67, 0)
+METAL5_PIN = Layer("Metal5.pin", 67, 2)
+METAL5_TEXT = Layer("Metal5.text", 67, 25)
+TOPVIA1 = Layer("TopVia1", 125, 0)
+TOPMETAL1 = Layer("TopMetal1", 126, 0)
+TOPMETAL1_PIN = Layer("TopMetal1.pin", 126, 2)
+TOPMETAL1_TEXT = Layer("TopMetal1.text", 126, 25)
 
 METALS = (METAL1, METAL2, METAL3, METAL4)
 VIAS = (VIA1, VIA2, VIA3)
-PINS = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN}
-TEXTS = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT}
+PINS = {
+    METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
+    METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN,
+}
+TEXTS = {
+    METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+    METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT,
+}
 
 # rules read from the kit's DRC deck, named as in the layout rules
 NEEDED_RULES = (
@@ -63,6 +78,7 @@ NEEDED_RULES = (
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
     "pSD.c", "pSD.d", "NW.c1", "NW.d1", "NW.e1", "NW.f1", "TGO.a", "TGO.c",
     "Gat.a3", "Gat.a4", "LU.b",
+    "TM1.a", "TM1.b", "TV1.a", "TV1.c", "TV1.d", "MIM.c",
 )
 
 
@@ -91,9 +107,11 @@ def _rules(path):
     except (OSError, ValueError, KeyError) as error:
         raise KitError(f"cannot read the kit's rule values from {path}: {error}") from error
     rules = {}
+    # the deck spells a few names in another case (Mim_c for MIM.c)
+    keys = {key.lower(): key for key in table}
     for name in NEEDED_RULES:
-        key = name.replace(".", "_")
-        if key not in table:
+        key = keys.get(name.replace(".", "_").lower())
+        if key is None:
             raise KitError(f"rule {name} missing from {path}")
         if name in AREA_RULES:
             rules[name] = round(float(table[key]) / DBU**2)

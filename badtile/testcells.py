@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from badtile import guard, route, tech
-from badtile.device import make, place_at
+from badtile.device import make, make_capacitor, make_resistor, place_at
 from badtile.magic import Request
 from badtile.netlist import Circuit
 
@@ -133,4 +133,37 @@ class RouteCell:
         guard.thick_oxide(cell, frame.box())
         route.label(cell, *first.terminal("G"), "IN")
         route.label(cell, *second.terminal("D"), "OUT")
+        return cell, [frame]
+
+
+@dataclass(frozen=True)
+class PassiveCell:
+    """One rppd inside a ptap ring (PLUS, MINUS, VSS), or one cap_cmim with its plates as pins (PLUS, MINUS)."""
+
+    request: Request
+
+    def requests(self):
+        return [self.request]
+
+    def ports(self):
+        return ["PLUS", "MINUS", "VSS"] if self.request.kind == "rppd" else ["PLUS", "MINUS"]
+
+    def circuit(self, name):
+        circuit = Circuit(name, self.ports())
+        r = self.request
+        if r.kind == "rppd":
+            circuit.add("R1", r.kind, r.w, r.l, plus="PLUS", minus="MINUS", bulk="VSS")
+        else:
+            circuit.add("C1", r.kind, r.w, r.l, plus="PLUS", minus="MINUS")
+        return circuit
+
+    def draw(self, layout, name, devices):
+        cell = layout.create_cell(name)
+        maker = make_resistor if self.request.kind == "rppd" else make_capacitor
+        device = place_at(cell, maker(layout, self.request, devices, f"{name}_device"), 0, 0, "R1")
+        for terminal in ("PLUS", "MINUS"):
+            route.label(cell, *device.terminal(terminal), terminal)
+        if self.request.kind != "rppd":
+            return cell, []
+        frame = guard.ring(cell, device.body, "ptap", "VSS")
         return cell, [frame]

@@ -1,5 +1,5 @@
 from badtile.magic import Request
-from badtile.testcells import DeviceCell, RingCell, RouteCell
+from badtile.testcells import DeviceCell, PassiveCell, RingCell, RouteCell
 
 
 def nmos(w, l, nf=1):
@@ -37,4 +37,14 @@ ROUTES = {
     "route_m4": RouteCell(nmos(2, 0.45), 4, 100000),
 }
 
-CELLS = {**DEVICES, **RINGS, **ROUTES}
+# rppd at its narrowest width, a plain unit and a wide long one; cap_cmim from its smallest to its largest side
+PASSIVES = {
+    "dev_rppd_narrow": PassiveCell(Request("rppd", 0.5, 5)),
+    "dev_rppd_unit": PassiveCell(Request("rppd", 1, 10)),
+    "dev_rppd_wide": PassiveCell(Request("rppd", 2, 40)),
+    "dev_cmim_min": PassiveCell(Request("cap_cmim", 2, 2)),
+    "dev_cmim_load": PassiveCell(Request("cap_cmim", 6.55, 6.55)),
+    "dev_cmim_max": PassiveCell(Request("cap_cmim", 30, 30)),
+}
+
+CELLS = {**DEVICES, **RINGS, **ROUTES, **PASSIVES}

@@ -15,7 +15,7 @@ def branches(*counts):
 @pytest.mark.parametrize("counts", [(2, 2, 2), (2, 4), (2, 8), (4, 2), (2, 6, 4), (2, 2)])
 def test_every_branch_centred_in_both_orders(counts):
     for order in (counts, counts[::-1]):
-        positions = pattern(branches(*order))
+        positions = pattern(list(order))
         centre = (len(positions) - 1) / 2
         for index, count in enumerate(order):
             assert positions.count(index) == count
@@ -23,8 +23,8 @@ def test_every_branch_centred_in_both_orders(counts):
 
 
 def test_patterns_spread_the_units():
-    assert pattern(branches(2, 8)) == [1, 1, 0, 1, 1, 1, 1, 0, 1, 1]
-    assert pattern(branches(2, 2)) == [0, 1, 1, 0]
+    assert pattern([2, 8]) == [1, 1, 0, 1, 1, 1, 1, 0, 1, 1]
+    assert pattern([2, 2]) == [0, 1, 1, 0]
 
 
 @pytest.mark.parametrize("ratios, message", [([1.5], "even count"), ([0.3], "not a whole multiple"), ([0], "even count")])
@@ -59,7 +59,7 @@ def test_geometric_centroids_at_row_centre(device_cache, widths):
         units = placed[1:-1]
         centre = (units[0].body.left + units[-1].body.right) / 2
         for index in range(len(row.branches)):
-            mine = [u.body.center().x for u, b in zip(units, pattern(row.branches)) if b == index]
+            mine = [u.body.center().x for u, b in zip(units, pattern(row.counts())) if b == index]
             assert sum(mine) / len(mine) == pytest.approx(centre, abs=1)
         assert dummies[0].device.request == units[0].device.request
         assert dummies[1].device.request == units[-1].device.request
