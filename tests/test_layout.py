@@ -55,7 +55,7 @@ def test_every_port_labelled_on_metal(built):
         layout.read(str(out / "gds" / f"{name}.gds"))
         top = layout.top_cell()
         labels = {}
-        for metal in tech.METALS:
+        for metal in tech.TEXTS:
             for shape in top.shapes(layout.layer(*tech.TEXTS[metal])).each():
                 point = db.Point(shape.text.x, shape.text.y)
                 metal_there = flat_region(top, metal).interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
@@ -69,7 +69,9 @@ def test_ring_record_beside_gds(built):
     for name in names:
         record = json.loads((out / "gds" / f"{name}.rings.json").read_text())
         assert record["cell"] == name
-        assert record["rings"], name
+        # a cell of MIM caps alone has no diffusion to tie, so it has no ring
+        if any(request.kind != "cap_cmim" for request in names[name].requests()):
+            assert record["rings"], name
         if name.startswith("stage"):
             assert [ring["kind"] for ring in record["rings"]] == ["ntap", "ptap"]
             assert [ring["net"] for ring in record["rings"]] == ["VDD", "VSS"]
