@@ -133,9 +133,26 @@ class ResistorArray:
 
 # capacitor array spacing: top plates sit 0.2 um inside their MIM, so a gap of 0.45 um between bottom
 # plates keeps the top plates more than TM1.b apart; a channel of 5 um between rows holds one bus
-CAP_GAP = 450
+CAP_GAP = 8000
 CHANNEL = 5000
 TIE_OFFSET = 1000
+ROW_EXTENSION = 5000
+CONNECTOR = 2000
+
+
+def clustered(counts):
+    """Row of two capacitors with the smaller one in the middle and the larger around it, symmetric."""
+    small = min(range(len(counts)), key=lambda i: (counts[i], i))
+    large = 1 - small
+    left = [large] * (counts[large] // 2) + [small] * (counts[small] // 2)
+    return left + left[::-1]
+
+
+def bus_lengths(xs_by_net):
+    """Length of each bus so that every capacitor gets the same bus length per unit, and no bus is shorter
+    than the span of its own units."""
+    per_unit = max((max(xs) - min(xs)) / len(xs) for xs in xs_by_net)
+    return [tech.snap(per_unit * len(xs)) for xs in xs_by_net]
 
 
 @dataclass(frozen=True)
@@ -179,7 +196,7 @@ class CapacitorArray:
 
     def circuit(self, name):
         circuit = Circuit(name, self.ports())
-        for number, index in enumerate(pattern(self.counts()), 1):
+        for number, index in enumerate(clustered(self.counts()), 1):
             top = self.capacitors[index].top
             circuit.add(f"C{number}", "cap_cmim", self.unit.w, self.unit.l, plus=top, minus=self.common)
         return circuit
@@ -189,7 +206,7 @@ class CapacitorArray:
         unit = make_capacitor(layout, self.unit, devices, f"{name}_unit")
         mim = unit.activ
         plate = unit.body
-        positions = pattern(self.counts())
+        positions = clustered(self.counts())
         columns = len(positions) + 2
         pitch_x = plate.width() + CAP_GAP
         pitch_y = mim.height() + CHANNEL
@@ -201,21 +218,25 @@ class CapacitorArray:
         core = [placed[(1, column)] for column in range(1, columns - 1)]
         dummies = [(key, each) for key, each in placed.items() if each not in core]
 
-        # one bus a capacitor on TopMetal1, above the core row for the first and below for the second
+        # one bus a capacitor on TopMetal1, above the core row for the first and below for the second;
+        # every capacitor gets the same length of bus per unit, so the bus adds to both in the same ratio
         width = tech.rule("TM1.a")
         half = width // 2
         mim_row = core[0].activ
+        centre = tech.snap((core[0].activ.center().x + core[-1].activ.center().x) // 2)
+        members = [[each for each, which in zip(core, positions) if which == index] for index in range(2)]
+        xs_by_net = [[tech.snap(each.activ.center().x) for each in mine] for mine in members]
+        lengths = bus_lengths(xs_by_net)
         buses = {}
         for index, (capacitor, y) in enumerate(
             zip(self.capacitors, (mim_row.top + CHANNEL // 2, mim_row.bottom - CHANNEL // 2))
         ):
-            mine = [each for each, which in zip(core, positions) if which == index]
-            xs = [tech.snap(each.activ.center().x) for each in mine]
-            for each, x in zip(mine, xs):
+            for each, x in zip(members[index], xs_by_net[index]):
                 top_plate = each.box("PLUS")
                 edge = top_plate.top if index == 0 else top_plate.bottom
                 route.box(cell, tech.TOPMETAL1, x - half, edge, x - half + width, y)
-            buses[capacitor.top] = route.box(cell, tech.TOPMETAL1, min(xs) - half, y - half, max(xs) - half + width, y - half + width)
+            reach = lengths[index] // 2
+            buses[capacitor.top] = route.box(cell, tech.TOPMETAL1, centre - reach - half, y - half, centre + reach + half, y - half + width)
 
         # every dummy's top plate goes down to the bottom plate through a TopVia1 outside its MIM
         via = tech.rule("TV1.a")
@@ -232,17 +253,36 @@ class CapacitorArray:
                 point = (box_.right + TIE_OFFSET + via // 2, y)
             _tie_plate(cell, each.box("PLUS"), point, width, via)
 
-        sheet = db.Box()
-        for each in placed.values():
-            sheet += each.box("MINUS")
+        # bottom plates joined along each row, and the rows joined by two connectors well beyond the ends of
+        # the buses, so that no Metal5 lies under a bus and each bus sees the same plates along its length
+        plates = db.Region()
+        first, last = placed[(1, 0)].box("MINUS"), placed[(1, columns - 1)].box("MINUS")
+        left, right = first.left - ROW_EXTENSION, last.right + ROW_EXTENSION
+        for row in range(3):
+            strip = db.Box()
+            for column in range(columns):
+                strip += placed[(row, column)].box("MINUS")
+            plates.insert(db.Box(left, strip.bottom, right, strip.top))
+        bottom, top = placed[(0, 0)].box("MINUS").bottom, placed[(2, 0)].box("MINUS").top
+        connectors = [db.Box(left, bottom, left + CONNECTOR, top), db.Box(right - CONNECTOR, bottom, right, top)]
+        for connector in connectors:
+            plates.insert(connector)
         for shape in cell.shapes(layout.layer(*tech.TOPVIA1)).each():
-            sheet += shape.box.enlarged(tech.rule("TV1.c"), tech.rule("TV1.c"))
-        route.rect(cell, tech.METAL5, sheet)
+            cut = shape.box
+            plates.insert(cut.enlarged(tech.rule("TV1.c"), tech.rule("TV1.c")) + _nearest_plate(cut, placed.values()))
+        plates.merge()
+        cell.shapes(layout.layer(*tech.METAL5)).insert(plates)
+        sheet = connectors[0]
 
         for capacitor in self.capacitors:
             route.label(cell, tech.TOPMETAL1, buses[capacitor.top], capacitor.top)
         route.label(cell, tech.METAL5, sheet, self.common)
         return cell, []
+
+
+def _nearest_plate(cut, placed):
+    """The bottom plate of the unit whose MIM lies nearest a tie cut."""
+    return min((each.box("MINUS") for each in placed), key=lambda b: b.center().sq_distance(cut.center()))
 
 
 def _tie_plate(cell, top_plate, point, width, via):

@@ -121,3 +121,30 @@ def test_capacitor_bench_arithmetic(tmp_path):
     )
     errors = values(run_bench(tmp_path, "capacitors", stand_ins), "ratio_error_pct")
     assert errors == pytest.approx([0.502, 0.0, 0.6], abs=1e-4)
+
+
+@pytest.mark.parametrize("counts", [(2, 2), (2, 4), (2, 6), (6, 2), (4, 2)])
+def test_clustered_pattern_is_common_centroid(counts):
+    from badtile.arrays import clustered
+    from badtile.mirror import centroid
+
+    positions = clustered(list(counts))
+    centre = (len(positions) - 1) / 2
+    for index, count in enumerate(counts):
+        assert positions.count(index) == count
+        assert centroid(positions, index) == centre
+    smaller = min(range(2), key=lambda i: (counts[i], i))
+    middle = len(positions) // 2
+    assert positions[middle - 1] == positions[middle] == smaller
+
+
+def test_bus_length_per_unit_equal_in_both_orders():
+    from badtile.arrays import bus_lengths
+
+    # units at 0, 10, 20, 30 and 40 ... : the outer net spans 70 over 6 units, the inner one 10 over 2
+    inner, outer = [30000, 40000], [0, 10000, 20000, 50000, 60000, 70000]
+    for order in ((inner, outer), (outer, inner)):
+        lengths = bus_lengths(list(order))
+        per_unit = [length / len(xs) for length, xs in zip(lengths, order)]
+        assert per_unit[0] == pytest.approx(per_unit[1], abs=5)
+        assert all(length >= max(xs) - min(xs) for length, xs in zip(lengths, order))
