@@ -4,7 +4,7 @@ BUILD := build
 XSCHEMRC := xschem/xschemrc
 BENCHES := $(patsubst xschem/benches/%.sch,$(BUILD)/benches/%.spice,$(wildcard xschem/benches/*.sch))
 
-.PHONY: all layouts benches test check signoff rings lock picture clean
+.PHONY: all layouts benches test check signoff rings lock picture crossings clean
 
 all: layouts benches
 
@@ -38,6 +38,14 @@ check: all
 # developers only: take the locked limits again from the shared folder beside the clone
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# outside CI: the primitives' benches where the specification's ranges cross beyond the five corners
+PRIMITIVE_BENCHES := stage mirror pair resistors capacitors
+crossings: all
+	signoff sim signoff/primitives.toml $(PRIMITIVE_BENCHES) -j 2 --corner ff_bcs --at vdd=2.7 --out $(BUILD)/study/fast_hot_low
+	signoff sim signoff/primitives.toml $(PRIMITIVE_BENCHES) -j 2 --corner ss_wcs --at vdd=3.6 --out $(BUILD)/study/slow_cold_high
+	signoff sim signoff/primitives.toml $(PRIMITIVE_BENCHES) -j 2 --corner ss_bcs --at temp=125 --out $(BUILD)/study/slow_bcs_hot
+	signoff sim signoff/primitives.toml $(PRIMITIVE_BENCHES) -j 2 --corner ff_wcs --at temp=125 --out $(BUILD)/study/fast_wcs_hot
 
 picture: layouts
 	$(PYTHON) -m badtile.picture $(BUILD)/gds/$(or $(CELL),stage_m).gds

@@ -34,7 +34,7 @@ Findings on the plan
      - A mirror built from whole units cannot draw an output 5 % wide, and a device cache keyed on parameters alone serves a patched generator from the cache.
      - major
      - A unit width for each mirror output, ``build = "make"`` on every fault, and a cache key that covers the code and Tcl that make a device.
-     - The cache key: ``tests/test_magic.py`` (``test_changed_generator_gives_new_key`` changes badtile's own Tcl, ``test_changed_kit_generator_gives_new_key`` changes the kit's generator file). The mirror and the fault are not built yet (``unbuilt:primitive:mirror``, ``ringpair:faults:sense_mirror_5pct``).
+     - The cache key: ``tests/test_magic.py`` (``test_changed_generator_gives_new_key`` changes badtile's own Tcl, ``test_changed_kit_generator_gives_new_key`` changes the kit's generator file). The unit width of each mirror output: ``tests/test_matched.py`` (``test_output_of_its_own_width_drawn_exactly``, and ``test_geometric_centroids_at_row_centre`` with one output 10 % wide). The fault is not built yet (``ringpair:faults:sense_mirror_5pct``).
    * - D5
      - 50 fF of MIM gives 4.7 to 5.6 MHz at typical instead of 4.1 MHz, and leaves 1 to 16 % to the 10 MHz limit at ss_bcs.
      - major
@@ -49,7 +49,7 @@ Findings on the plan
      - At 0.4 V of overdrive on each starving device the stage needs 2.81 V at tt and 2.97 V at ss_bcs, so at 2.7 V the inverter devices set the current.
      - major
      - Ring bias diodes and starving devices run at 0.25 V of overdrive or less at 1.5 I_ref and get their matching from area.
-     - The stage test cell ``stage_m`` carries the ring's sizes and is held to the ``stage`` bench at ss_wcs and ss_bcs (2.7 V). The linearity row at those corners is not built yet (``ringpair:spec:ratio_linearity``).
+     - The stage test cell ``stage_m`` carries starving devices sized for 0.25 V of overdrive at 12 uA, ss and 2.7 V (0.22 V to 0.24 V read from the model's operating point in a schematic run outside the repository, which is not kept), and is held to the ``stage`` bench at ss_wcs and ss_bcs. The linearity row at those corners is not built yet (``ringpair:spec:ratio_linearity``).
    * - D8
      - An nmos flipped voltage follower keeps both devices saturated over the VDD/2 common mode (1.225 V to 1.925 V) only with about 0.72 V of threshold, where the hv nmos has about 0.5 V.
      - major
@@ -69,7 +69,7 @@ Findings on the plan
      - Magic's resistance extraction can fail on cells that hold only rppd and cap_cmim.
      - minor
      - Those test cells use ``parasitics = "c"``, and the configuration says that wire resistance is left out there.
-     - Not built yet (``unbuilt:primitive:resistor_array``, ``unbuilt:primitive:capacitor_array``).
+     - ``signoff/primitives.toml``, where each resistor and capacitor cell is listed with ``parasitics = "c"`` under a comment that says so, and ``signoff run signoff/primitives.toml`` in CI.
    * - D12
      - A via removed from a gate net that is tied elsewhere leaves LVS clean, and a cache keyed on parameters hides a patched generator.
      - minor

@@ -7,7 +7,7 @@ badtile lays out analog primitives on IHP SG13G2 with the 3.3 V devices (sg13_hv
     make            # every layout and netlist from source, into build/
     make check      # the tests, then signoff run signoff/primitives.toml, then the open items
 
-`make test` runs pytest alone. `make picture CELL=stage_m` writes a PNG of a built test cell beside its GDS. `make lock` copies the locked limits from the shared folder beside a developer's clone, and is never run in CI.
+`make test` runs pytest alone, and `make rings` the guard-ring continuity check (`python -m badtile.rings GDS...`) on every built GDS. `make picture CELL=stage_m` writes a PNG of a built test cell beside its GDS. `make crossings` runs the primitives' benches at the corner crossings outside CI (doc/corners.rst). `make lock` copies the locked limits from the shared folder beside a developer's clone, and is never run in CI.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints.
 
@@ -16,7 +16,7 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SI
 | Tool | Used for |
 | --- | --- |
 | IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`) | device generators, DRC and LVS decks, ngspice models |
-| Magic | device cells (`sg13_hv_nmos`, `sg13_hv_pmos`) and extraction |
+| Magic | device cells (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`, `cap_cmim`) and extraction |
 | KLayout and its Python module `klayout.db` | placement, routing, guard rings, GDS |
 | ngspice | benches |
 | xschem | bench schematics, netlisted by `make` |
@@ -34,7 +34,7 @@ The Python packages are klayout, numpy and scipy, with pytest for the tests, all
 | xschem/ | bench schematics, symbols and the project's xschemrc |
 | benches/ | post scripts of the benches |
 | signoff/ | sign-off configurations, the locked limits and the open items |
-| doc/ | design review and design notes |
+| doc/ | primitives.rst (the primitives and their figures), design_review.rst, corners.rst |
 | tests/ | pytest; cases/ for own inputs, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
 
-Device GDS files are cached in build/devices under a key of the device's kind, its parameters and a hash of the code and Tcl that make it. Each test cell is written to build/gds/CELL.gds with its ring frames in build/gds/CELL.rings.json, and its drawn netlist to build/drawn/CELL.spice, which sign-off uses as the LVS schematic.
+Every device comes from Magic's generators, so no device has been made with the SG13_dev PCells (the fallback that `klayout -zz` would provide). Device GDS files are cached in build/devices under a key of the device's kind, its parameters and a hash of the code and Tcl that make it. Each test cell is written to build/gds/CELL.gds with its ring frames in build/gds/CELL.rings.json, and its drawn netlist to build/drawn/CELL.spice, which sign-off uses as the LVS schematic.
