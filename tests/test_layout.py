@@ -22,12 +22,16 @@ def flat_region(cell, layer):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
 
 
+def read_built(out, name):
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    return layout, layout.top_cell()
+
+
 def test_every_shape_on_grid(built):
     out, names = built
     for name in names:
-        layout = db.Layout()
-        layout.read(str(out / "gds" / f"{name}.gds"))
-        top = layout.top_cell()
+        layout, top = read_built(out, name)
         for index in layout.layer_indexes():
             for shape in top.begin_shapes_rec(index).each():
                 box = shape.shape().bbox().transformed(shape.trans())
@@ -38,9 +42,7 @@ def test_every_shape_on_grid(built):
 def test_vias_enclosed_by_both_metals(built):
     out, names = built
     for name in names:
-        layout = db.Layout()
-        layout.read(str(out / "gds" / f"{name}.gds"))
-        top = layout.top_cell()
+        layout, top = read_built(out, name)
         for level, cut in enumerate(tech.VIAS):
             vias = flat_region(top, cut)
             for metal in (tech.METALS[level], tech.METALS[level + 1]):
@@ -51,9 +53,7 @@ def test_vias_enclosed_by_both_metals(built):
 def test_every_port_labelled_on_metal(built):
     out, names = built
     for name in names:
-        layout = db.Layout()
-        layout.read(str(out / "gds" / f"{name}.gds"))
-        top = layout.top_cell()
+        layout, top = read_built(out, name)
         labels = {}
         for metal in tech.TEXTS:
             for shape in top.shapes(layout.layer(*tech.TEXTS[metal])).each():
@@ -137,9 +137,7 @@ def metal_nets(layout, top):
 @pytest.mark.parametrize("name", ["route_m2", "route_m3", "route_m4"])
 def test_route_joins_drain_to_gate(built, name):
     out, recipes = built
-    layout = db.Layout()
-    layout.read(str(out / "gds" / f"{name}.gds"))
-    top = layout.top_cell()
+    layout, top = read_built(out, name)
     l2n, metals = metal_nets(layout, top)
 
     # the route cell places MA first and MB second, each a wrapped device instance
