@@ -211,8 +211,12 @@ class DeviceCache:
                 if f"badtile: made {cell}" not in log or not part.is_file():
                     failed = [line for line in log.splitlines() if cell in line]
                     raise MagicError(f"magic did not make {request} as {cell}: {' '.join(failed) or log[-1000:]}")
-                gds.with_suffix(".json").write_text(
-                    json.dumps({"kind": request.kind, "parameters": request.parameters(), "cell": cell}, indent=1)
-                )
+                record = {
+                    "kind": request.kind,
+                    "parameters": request.parameters(),
+                    "cell": cell,
+                    "made_by": f"Magic, sg13g2::{request.kind} generator",
+                }
+                gds.with_suffix(".json").write_text(json.dumps(record, indent=1))
                 part.replace(gds)
         return found

@@ -148,3 +148,17 @@ def test_bus_length_per_unit_equal_in_both_orders():
         per_unit = [length / len(xs) for length, xs in zip(lengths, order)]
         assert per_unit[0] == pytest.approx(per_unit[1], abs=5)
         assert all(length >= max(xs) - min(xs) for length, xs in zip(lengths, order))
+
+
+@pytest.mark.parametrize("first, second", [("10.06k", "240.48k"), ("10.02k", "241.44k")])
+def test_resistor_bench_each_cell_in_both_orders(tmp_path, first, second):
+    # res_pair_s 0.6 % or 0.2 % off its ratio of 2, res_pair_l 0.2 % or 0.6 % off its ratio of 15
+    stand_ins = (
+        f".subckt res_pair_s A1 A2 B1 B2 VSS\nra A1 A2 5k\nrb B1 B2 {first}\n.ends\n"
+        ".subckt res_pair_m A1 A2 B1 B2 VSS\nra A1 A2 10k\nrb B1 B2 40k\n.ends\n"
+        f".subckt res_pair_l A1 A2 B1 B2 VSS\nra A1 A2 16k\nrb B1 B2 {second}\n.ends\n"
+    )
+    errors = values(run_bench(tmp_path, "resistors", stand_ins), "ratio_error_pct")
+    expected = [0.6, 0.0, 0.2] if first == "10.06k" else [0.2, 0.0, 0.6]
+    assert errors == pytest.approx(expected, abs=1e-6)
+    assert max(errors) == pytest.approx(0.6, abs=1e-6)

@@ -20,6 +20,12 @@ def test_tcl_for_each_kind():
     assert text.rstrip().endswith("quit -noprompt")
 
 
+def test_tcl_for_passives():
+    text = write_tcl([(Request("rppd", 1, 10), "rppd_a", "a.gds"), (Request("cap_cmim", 6.55, 6.55), "cmim_b", "b.gds")])
+    assert "badtile_make rppd rppd_a {a.gds} {w 1 l 10 nx 1 snake 0 bar 0 guard 0 vias 0}" in text
+    assert "badtile_make cap_cmim cmim_b {b.gds} {w 6.55 l 6.55 nx 1 ny 1 guard 0}" in text
+
+
 @pytest.mark.parametrize(
     "kind, w, l, nf, message",
     [
@@ -30,6 +36,9 @@ def test_tcl_for_each_kind():
         ("sg13_hv_nmos", 2, 1, 0, "nf=0 out of range"),
         ("sg13_hv_nmos", 2.003, 1, 1, "off the 0.005 um grid"),
         ("nokit", 2, 1, 1, "unknown device kind 'nokit'"),
+        ("rppd", 0.4, 10, 1, "width=0.4"),
+        ("rppd", 1, 10, 2, "nf=2 out of range 1..1"),
+        ("cap_cmim", 31, 31, 1, "length=31 out of range 2..30"),
     ],
 )
 def test_sizes_the_kit_cannot_draw(kind, w, l, nf, message):
@@ -112,3 +121,15 @@ def test_build_without_pdk_root(tmp_path):
     )
     assert done.returncode == 1
     assert "PDK_ROOT is not set" in done.stderr
+
+
+def test_build_without_magic(tmp_path):
+    import os
+
+    environment = dict(os.environ, PATH=str(tmp_path))
+    done = subprocess.run(
+        [sys.executable, "-m", "badtile.build", "--out", str(tmp_path / "out"), "stage_s"],
+        capture_output=True, text=True, env=environment,
+    )
+    assert done.returncode == 1
+    assert "magic is not on PATH" in done.stderr

@@ -37,4 +37,4 @@ The Python packages are klayout, numpy and scipy, with pytest for the tests, all
 | doc/ | primitives.rst (the primitives and their figures), design_review.rst, corners.rst |
 | tests/ | pytest; cases/ for own inputs, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
 
-Every device comes from Magic's generators, so no device has been made with the SG13_dev PCells (the fallback that `klayout -zz` would provide). Device GDS files are cached in build/devices under a key of the device's kind, its parameters and a hash of the code and Tcl that make it. Each test cell is written to build/gds/CELL.gds with its ring frames in build/gds/CELL.rings.json, and its drawn netlist to build/drawn/CELL.spice, which sign-off uses as the LVS schematic.
+Every device comes from Magic's generators, and the record beside each cached device (build/devices/KEY.json) names the generator that made it. No device kind has needed the SG13_dev PCells through `klayout -zz`, so that fallback is not written. Device GDS files are cached in build/devices under a key of the device's kind, its parameters and a hash of the code and Tcl that make it. Each test cell is written to build/gds/CELL.gds with its ring frames in build/gds/CELL.rings.json, and its drawn netlist to build/drawn/CELL.spice, which sign-off uses as the LVS schematic.
