@@ -152,7 +152,8 @@ def bus_lengths(xs_by_net):
     """Length of each bus so that every capacitor gets the same bus length per unit, and no bus is shorter
     than the span of its own units."""
     per_unit = max((max(xs) - min(xs)) / len(xs) for xs in xs_by_net)
-    return [tech.snap(per_unit * len(xs)) for xs in xs_by_net]
+    # on twice the grid, so that half of each length is on grid too
+    return [tech.snap(per_unit * len(xs), 2 * tech.GRID) for xs in xs_by_net]
 
 
 @dataclass(frozen=True)

@@ -19,10 +19,10 @@ def cmim(side):
     return Request("cap_cmim", side, side)
 
 
-# the second cap over the first: 1, 2 and 3; units of the ring's 65 fF load, 150 fF, and 300 fF of decoupling
+# the second cap over the first: 1, 2 and 3; units of about 31 fF, the ring's 65 fF load, and 300 fF of decoupling
 CAPACITORS = {
-    "cap_pair_s": CapacitorArray(cmim(6.55), (Capacitor("TA", 2), Capacitor("TB", 2))),
-    "cap_pair_m": CapacitorArray(cmim(10), (Capacitor("TA", 2), Capacitor("TB", 4))),
+    "cap_pair_s": CapacitorArray(cmim(4.45), (Capacitor("TA", 2), Capacitor("TB", 2))),
+    "cap_pair_m": CapacitorArray(cmim(6.55), (Capacitor("TA", 2), Capacitor("TB", 4))),
     "cap_pair_l": CapacitorArray(cmim(14.1), (Capacitor("TA", 2), Capacitor("TB", 6))),
 }
 

@@ -19,28 +19,28 @@ The five sign-off corners fix supply and temperature for each process corner. Th
      - 0.0174
      - 32.5
      - 0.00016
-     - 0.257
+     - 0.282
    * - slow and cold at high supply
      - ss_wcs, 3.6 V
      - 11.02
      - 0.0231
      - 31.9
      - 0.00019
-     - 0.214
+     - 0.237
    * - slow transistors, low-resistance passives, hot
      - ss_bcs, 125 C
      - 12.47
      - 0.0166
      - 33.1
      - 0.00016
-     - 0.257
+     - 0.282
    * - fast transistors, high-resistance passives, hot
      - ff_wcs, 125 C
      - 12.25
      - 0.0174
      - 31.8
      - 0.00019
-     - 0.214
+     - 0.236
    * - limit
      -
      - 30

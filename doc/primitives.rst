@@ -69,9 +69,9 @@ Cells
      - 374, 453, 3115
      - 20, 25, 199
    * - capacitor array
-     - cap_pair_s, cap_pair_m, cap_pair_l (ratios 1, 2 and 3)
-     - 3216, 6797, 13155
-     - 57, 106, 187
+     - cap_pair_s, cap_pair_m, cap_pair_l (ratios 1, 2 and 3, units of 31 fF, 65 fF and 300 fF)
+     - 2268, 4266, 13155
+     - 43, 74, 187
 
 The resistor and capacitor cells hold no MOS, where Magic's resistance extraction can fail, so they are extracted with ``parasitics = "c"`` and their wire resistance is left out.
 
@@ -134,7 +134,7 @@ Both are one matched row whose right half is its left half reversed, so every br
 Arrays
 ------
 
-A resistor array is a row of straight unit rppd in the same mirrored pattern, joined in series (alternating ends) or in parallel by Metal3 tracks, with a dummy at each end tied to VSS. A capacitor array holds two capacitors in one core row, the smaller one in the middle, with a ring of dummy units whose plates are both on the common bottom plate. The two top-plate buses run on TopMetal1 in the channels above and below the core row, each with the same length per unit, and no Metal5 lies under them. The units are 8 um apart, because closer end dummies coupled more to the outer capacitor's top plates than to the inner one's.
+A resistor array is a row of straight unit rppd in the same mirrored pattern, joined in series (alternating ends) or in parallel by Metal3 tracks, with a dummy at each end tied to VSS. A capacitor array holds two capacitors in one core row, the smaller one in the middle, with a ring of dummy units whose plates are both on the common bottom plate. The two top-plate buses run on TopMetal1 in the channels above and below the core row, each with the same length per unit, and no Metal5 lies under them. The units are 8 um apart, because closer end dummies coupled more to the outer capacitor's top plates than to the inner one's. With 0.45 um between units, an array of 31 fF units read 1.27 % at typical, and 0.6 % with 4 um.
 
 Specification
 -------------
@@ -164,7 +164,7 @@ Specification
      - ss_wcs
    * - capacitor_ratio
      - 0.5 %
-     - 0.257 %
+     - 0.282 %
      - ss_bcs
 
 The rows are systematic. No mismatch is simulated for the primitives.
