@@ -155,3 +155,28 @@ def test_route_joins_drain_to_gate(built, name):
     assert net_drain.cluster_id == net_gate.cluster_id
     assert net_input.cluster_id != net_drain.cluster_id
     assert recipes[name].length > 0
+
+
+def test_ring_check_catches_a_segment_cut_from_a_built_stage(built, tmp_path):
+    import shutil
+
+    out, _ = built
+    layout, top = read_built(out, "stage_m")
+    record = json.loads((out / "gds" / "stage_m.rings.json").read_text())
+    ptap = [ring for ring in record["rings"] if ring["kind"] == "ptap"][0]
+    outer = db.Box(*(tech.to_dbu(v) for v in ptap["outer"]))
+    width = tech.to_dbu(ptap["width"])
+    right = db.Box(outer.right - width, outer.bottom + width, outer.right, outer.top - width)
+
+    # a copy of the stage with the right side of its ptap ring gone from Activ only
+    activ = top.shapes(layout.layer(*tech.ACTIV))
+    kept = db.Region(activ) - db.Region(right)
+    activ.clear()
+    activ.insert(kept)
+    layout.write(str(tmp_path / "stage_m.gds"))
+    shutil.copy(out / "gds" / "stage_m.rings.json", tmp_path / "stage_m.rings.json")
+
+    _, problems = rings.check(tmp_path / "stage_m.gds")
+    assert len(problems) == 1
+    assert problems[0].startswith("stage_m: ptap ring VSS") and "Activ is open" in problems[0]
+    assert rings.check(out / "gds" / "stage_m.gds")[1] == []
