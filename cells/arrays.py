@@ -6,7 +6,7 @@ def rppd(w, l):
     return Request("rppd", w, l)
 
 
-# the second resistor over the first: 2, 4 and 15; res_pair_l holds the plan's largest, 900 squares
+# the second resistor over the first: 2, 4 and 15; res_pair_l holds 900 squares, the largest resistor of the bias
 RESISTORS = {
     "res_pair_s": ResistorArray(rppd(1, 10), (Resistor("A1", "A2", 2), Resistor("B1", "B2", 4))),
     "res_pair_m": ResistorArray(rppd(1, 20), (Resistor("A1", "A2", 2, "parallel"), Resistor("B1", "B2", 2))),
