@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass
 
-from badtile import guard, route, tech
 import klayout.db as db
 
-from badtile.device import make_capacitor, make_resistor, place_at
+from badtile import guard, route, tech
+from badtile.device import make, place_at
 from badtile.magic import Request
 from badtile.mirror import pattern
 from badtile.netlist import Circuit
@@ -87,7 +87,7 @@ class ResistorArray:
 
     def draw(self, layout, name, devices):
         cell = layout.create_cell(name)
-        unit = make_resistor(layout, self.unit, devices, f"{name}_unit")
+        unit = make(layout, self.unit, devices, f"{name}_unit")
         positions = pattern(self.counts())
         pitch = unit.body.width() + UNIT_GAP
         placed = [place_at(cell, unit, index * pitch, 0, f"R{index}") for index in range(len(positions) + 2)]
@@ -114,25 +114,20 @@ class ResistorArray:
                 y = edge + direction * (TRACK_CLEARANCE + level * TRACK_PITCH)
                 xs = [tech.snap(pad.center().x) for pad in pads]
                 for pad, x in zip(pads, xs):
-                    route.via(cell, tech.VIA1, x, pad.center().y)
-                    route.wire(cell, tech.METAL2, (x, pad.center().y), (x, y), STUB)
-                    route.via(cell, tech.VIA2, x, y)
+                    route.drop(cell, x, pad.center().y, y, STUB, from_metal1=True)
                 tracks[net] = route.wire(cell, tech.METAL3, (min(xs), y), (max(xs), y), TRACK)
 
         frame = guard.ring(cell, cell.bbox(), "ptap", "VSS")
-        outer = frame.box()
-        half = guard.RING_WIDTH // 2
         for dummy in dummies:
-            plus, minus = dummy.box("PLUS"), dummy.box("MINUS")
-            route.box(cell, tech.METAL1, plus.left, plus.bottom, plus.right, outer.top - half)
-            route.box(cell, tech.METAL1, minus.left, outer.bottom + half, minus.right, minus.top)
+            guard.tie(cell, dummy.box("PLUS"), frame.box(), "top")
+            guard.tie(cell, dummy.box("MINUS"), frame.box(), "bottom")
         for net in self.ports()[:-1]:
             route.label(cell, tech.METAL3, tracks[net], net)
         return cell, [frame]
 
 
-# capacitor array spacing: top plates sit 0.2 um inside their MIM, so a gap of 0.45 um between bottom
-# plates keeps the top plates more than TM1.b apart; a channel of 5 um between rows holds one bus
+# units 8 um apart, because end dummies any closer coupled more to the outer capacitor's top plates than
+# to the inner one's; a channel of 5 um between rows holds one bus
 CAP_GAP = 8000
 CHANNEL = 5000
 TIE_OFFSET = 1000
@@ -204,7 +199,7 @@ class CapacitorArray:
 
     def draw(self, layout, name, devices):
         cell = layout.create_cell(name)
-        unit = make_capacitor(layout, self.unit, devices, f"{name}_unit")
+        unit = make(layout, self.unit, devices, f"{name}_unit")
         mim = unit.activ
         plate = unit.body
         positions = clustered(self.counts())
@@ -217,7 +212,7 @@ class CapacitorArray:
             for column in range(columns):
                 placed[(row, column)] = place_at(cell, unit, column * pitch_x, row * pitch_y, f"C{row}_{column}")
         core = [placed[(1, column)] for column in range(1, columns - 1)]
-        dummies = [(key, each) for key, each in placed.items() if each not in core]
+        dummies = [((row, column), each) for (row, column), each in placed.items() if row != 1 or column in (0, columns - 1)]
 
         # one bus a capacitor on TopMetal1, above the core row for the first and below for the second;
         # every capacitor gets the same length of bus per unit, so the bus adds to both in the same ratio

@@ -62,10 +62,6 @@ class Device:
         return self.request.kind
 
     @property
-    def is_pmos(self):
-        return self.request.kind.endswith("pmos")
-
-    @property
     def body(self):
         """Drawn body: Activ, poly and metal, without wells, implants and thick oxide."""
         if self.outline is not None:
@@ -144,9 +140,10 @@ class Placed:
 
 
 def make(layout, request, devices, name):
-    """Wrapped device `name` from the generated cells {request: (cell name, gds)}."""
+    """Wrapped device `name` of any kind from the generated cells {request: (cell name, gds)}."""
     cell_name, gds = devices[request]
-    return wrap(layout, request, import_cell(layout, gds, cell_name), name)
+    wrapper = {"rppd": wrap_resistor, "cap_cmim": wrap_capacitor}.get(request.kind, wrap)
+    return wrapper(layout, request, import_cell(layout, gds, cell_name), name)
 
 
 def place_at(parent, device, left, bottom, name, mirror=False):
@@ -180,11 +177,6 @@ def wrap_resistor(layout, request, generated, name):
     return Device(request, cell, terminals, implant[0], outline=implant[0] + grown_top + grown_bottom)
 
 
-def make_resistor(layout, request, devices, name):
-    cell_name, gds = devices[request]
-    return wrap_resistor(layout, request, import_cell(layout, gds, cell_name), name)
-
-
 def wrap_capacitor(layout, request, generated, name):
     """A cap_cmim as generated: PLUS is the TopMetal1 top plate, MINUS the Metal5 bottom plate."""
     plates = {}
@@ -197,8 +189,3 @@ def wrap_capacitor(layout, request, generated, name):
     cell.insert(db.CellInstArray(generated.cell_index(), db.Trans()))
     terminals = {"PLUS": (tech.TOPMETAL1, plates["PLUS"]), "MINUS": (tech.METAL5, plates["MINUS"])}
     return Device(request, cell, terminals, plates["MIM"], outline=plates["MINUS"])
-
-
-def make_capacitor(layout, request, devices, name):
-    cell_name, gds = devices[request]
-    return wrap_capacitor(layout, request, import_cell(layout, gds, cell_name), name)

@@ -68,6 +68,13 @@ def _contacts(cell, outer, width):
             cell.shapes(layer).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
 
 
+def tie(cell, box, outer, to="bottom", width=RING_WIDTH):
+    """Metal1 straight from a box onto the middle of the ring's bottom or top side."""
+    if to == "bottom":
+        return route.box(cell, tech.METAL1, box.left, outer.bottom + width // 2, box.right, box.top)
+    return route.box(cell, tech.METAL1, box.left, box.bottom, box.right, outer.top - width // 2)
+
+
 def thick_oxide(cell, outer):
     """One ThickGateOx box over everything inside the outermost ring, so no device edge meets an oxide edge."""
     margin = max(tech.rule("TGO.a"), tech.rule("TGO.c"))

@@ -134,13 +134,9 @@ class MatchedRow:
         # each device straight up to its gate track and down to its drain track
         for unit, index in zip(units, positions):
             branch = self.branches[index]
-            x_gate = tech.snap(unit.box("G").center().x)
-            route.via(cell, tech.VIA1, x_gate, unit.box("G").center().y)
-            route.wire(cell, tech.METAL2, (x_gate, unit.box("G").center().y), (x_gate, gate_y[branch.gate]), TRACK)
-            route.via(cell, tech.VIA2, x_gate, gate_y[branch.gate])
-            x_drain = tech.snap(unit.box("D").center().x)
-            route.wire(cell, tech.METAL2, (x_drain, unit.box("D").center().y), (x_drain, drain_y[branch.drain]), TRACK)
-            route.via(cell, tech.VIA2, x_drain, drain_y[branch.drain])
+            gate, drain = unit.box("G").center(), unit.box("D").center()
+            route.drop(cell, tech.snap(gate.x), gate.y, gate_y[branch.gate], TRACK, from_metal1=True)
+            route.drop(cell, tech.snap(drain.x), drain.y, drain_y[branch.drain], TRACK)
 
         for net in gate_y:
             if net in drain_y:
@@ -155,17 +151,15 @@ class MatchedRow:
             cell, tech.METAL1, ends[0].box("S").left, min(p.box("S").bottom for p in ends),
             ends[-1].box("S").right, max(p.box("S").top for p in ends),
         )
-        for unit in ends:
-            route.box(cell, tech.METAL1, unit.box("S").left, source.bottom, unit.box("S").right, unit.box("S").top)
 
         return placed, dummies, tracks, source, cell.bbox()
 
 
 def tie_dummy(cell, dummy, ring_outer, width):
     """Gate, drain and source of a dummy onto the ring: Metal1 down from the source, up from the gate."""
-    source, gate, drain = dummy.box("S"), dummy.box("G"), dummy.box("D")
-    route.box(cell, tech.METAL1, source.left, ring_outer.bottom + width // 2, source.right, source.top)
-    route.box(cell, tech.METAL1, gate.left, gate.bottom, gate.right, ring_outer.top - width // 2)
+    source, drain = dummy.box("S"), dummy.box("D")
+    guard.tie(cell, source, ring_outer, "bottom", width)
+    guard.tie(cell, dummy.box("G"), ring_outer, "top", width)
     x = tech.snap(drain.center().x)
     route.wire(cell, tech.METAL2, (x, drain.center().y), (x, source.center().y), TRACK)
     route.via(cell, tech.VIA1, x, source.center().y)
@@ -181,11 +175,11 @@ def draw_row(layout, name, row, devices, pins):
     for dummy in dummies:
         tie_dummy(cell, dummy, outer, guard.RING_WIDTH)
     if row.source == row.rail:
-        route.box(cell, tech.METAL1, source.left, outer.bottom + guard.RING_WIDTH // 2, source.right, source.top)
+        guard.tie(cell, source, outer)
     guard.thick_oxide(cell, outer)
 
     labelled = set()
-    for (which, net), track in tracks.items():
+    for (_, net), track in tracks.items():
         if net in pins and net not in labelled:
             route.label(cell, tech.METAL3, track, net)
             labelled.add(net)

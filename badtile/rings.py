@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from badtile import tech
+from badtile import guard, tech
 from badtile.guard import CONTACT_PITCH
 
 # the longest run of ring without a contact, as a multiple of the drawn pitch
@@ -80,13 +80,9 @@ def check_frame(top, frame, contact_pitch):
 
     contacts = _region(top, tech.CONT) & band
     half = width // 2
-    sides = {
-        "bottom": (db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width), 0, outer.left, outer.right),
-        "top": (db.Box(outer.left, outer.top - width, outer.right, outer.top), 0, outer.left, outer.right),
-        "left": (db.Box(outer.left, outer.bottom, outer.left + width, outer.top), 1, outer.bottom, outer.top),
-        "right": (db.Box(outer.right - width, outer.bottom, outer.right, outer.top), 1, outer.bottom, outer.top),
-    }
-    for name, (strip, axis, start, end) in sides.items():
+    for name in ("bottom", "top", "left", "right"):
+        strip = guard.side(outer, name, width)
+        axis, start, end = (0, outer.left, outer.right) if name in ("bottom", "top") else (1, outer.bottom, outer.top)
         centres = sorted(
             (polygon.bbox().center().x if axis == 0 else polygon.bbox().center().y)
             for polygon in (contacts & db.Region(strip)).each()

@@ -46,6 +46,14 @@ def stack(cell, x, y, bottom, top, pad=VIA_PAD):
         via(cell, tech.VIAS[level], x, y, pad)
 
 
+def drop(cell, x, start, end, width, from_metal1=False):
+    """Metal2 straight from (x, start) to a Metal3 track at (x, end), from Metal1 through a Via1 if asked."""
+    if from_metal1:
+        via(cell, tech.VIA1, x, start)
+    wire(cell, tech.METAL2, (x, start), (x, end), width)
+    via(cell, tech.VIA2, x, end)
+
+
 def width_of(metal):
     return tech.rule("M1.a") if metal == tech.METAL1 else tech.rule("Mn.a")
 

@@ -2,10 +2,8 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from badtile import guard, route, tech
-from badtile.device import make, place
+from badtile.device import make, place_at
 from badtile.magic import Request
 from badtile.netlist import Circuit
 
@@ -80,17 +78,14 @@ def draw(layout, name, stage, devices):
 
     placed = {}
     for role, column_left, column_width in (("MNS", 0, left_width), ("MN", right_left, right_width)):
-        body = bodies[role]
-        x = _column_x(body.width(), column_width, column_left) - body.left
-        placed[role] = place(cell, wrapped[role], db.Trans(x, -body.bottom), role)
+        x = _column_x(bodies[role].width(), column_width, column_left)
+        placed[role] = place_at(cell, wrapped[role], x, 0, role)
     nmos_top = max(placed[r].body.top for r in ("MNS", "MN"))
 
     # pmos row mirrored, so that gates face the nmos gates and sources face the rail
     for role, column_left, column_width in (("MPS", 0, left_width), ("MP", right_left, right_width)):
-        body = bodies[role]
-        x = _column_x(body.width(), column_width, column_left) - body.left
-        y = nmos_top + ROW_GAP + body.top
-        placed[role] = place(cell, wrapped[role], db.Trans(db.Trans.M0, x, y), role)
+        x = _column_x(bodies[role].width(), column_width, column_left)
+        placed[role] = place_at(cell, wrapped[role], x, nmos_top + ROW_GAP, role, mirror=True)
 
     def body_of(role):
         return bodies[role].transformed(placed[role].trans)
@@ -111,13 +106,10 @@ def draw(layout, name, stage, devices):
 def _route(cell, placed, ntap_outer, ptap_outer, gap_x):
     mps, mp, mn, mns = (placed[r] for r in ("MPS", "MP", "MN", "MNS"))
     gap_x = tech.snap(gap_x)
-    half_ring = guard.RING_WIDTH // 2
 
     # rails
-    source = mps.box("S")
-    route.box(cell, tech.METAL1, source.left, source.bottom, source.right, ntap_outer.top - half_ring)
-    source = mns.box("S")
-    route.box(cell, tech.METAL1, source.left, ptap_outer.bottom + half_ring, source.right, source.top)
+    guard.tie(cell, mps.box("S"), ntap_outer, "top")
+    guard.tie(cell, mns.box("S"), ptap_outer, "bottom")
     route.label(cell, tech.METAL1, guard.side(ntap_outer, "top"), "VDD")
 
     # starving drains to inverter sources, through the column gap

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from badtile import guard, route, tech
-from badtile.device import make, make_capacitor, make_resistor, place_at
+from badtile.device import make, place_at
 from badtile.magic import Request
 from badtile.netlist import Circuit
 
@@ -13,12 +13,6 @@ WIRE = 300
 
 def _tap_for(request):
     return ("ntap", "VDD") if request.kind.endswith("pmos") else ("ptap", "VSS")
-
-
-def _tie_source(cell, placed, ring_outer, width):
-    """Source strap straight down onto the ring's bottom side."""
-    source = placed.box("S")
-    route.box(cell, tech.METAL1, source.left, ring_outer.bottom + width // 2, source.right, source.top)
 
 
 @dataclass(frozen=True)
@@ -80,7 +74,7 @@ class RingCell:
         body = first.body + last.body
         frame = guard.ring(cell, body, kind, rail, width=self.width)
         for each in placed:
-            _tie_source(cell, each, frame.box(), self.width)
+            guard.tie(cell, each.box("S"), frame.box(), width=self.width)
         guard.thick_oxide(cell, frame.box())
         route.label(cell, tech.METAL1, gate, "G")
         route.label(cell, tech.METAL2, drain, "D")
@@ -129,7 +123,7 @@ class RouteCell:
 
         frame = guard.ring(cell, first.body + second.body, "ptap", "VSS")
         for each in (first, second):
-            _tie_source(cell, each, frame.box(), guard.RING_WIDTH)
+            guard.tie(cell, each.box("S"), frame.box())
         guard.thick_oxide(cell, frame.box())
         route.label(cell, *first.terminal("G"), "IN")
         route.label(cell, *second.terminal("D"), "OUT")
@@ -159,8 +153,7 @@ class PassiveCell:
 
     def draw(self, layout, name, devices):
         cell = layout.create_cell(name)
-        maker = make_resistor if self.request.kind == "rppd" else make_capacitor
-        device = place_at(cell, maker(layout, self.request, devices, f"{name}_device"), 0, 0, "R1")
+        device = place_at(cell, make(layout, self.request, devices, f"{name}_device"), 0, 0, "R1")
         for terminal in ("PLUS", "MINUS"):
             route.label(cell, *device.terminal(terminal), terminal)
         if self.request.kind != "rppd":
