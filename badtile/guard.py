@@ -45,10 +45,7 @@ def _ring_boxes(outer, width):
 
 
 def _contacts(cell, outer, width):
-    size = tech.rule("Cnt.a")
-    half = size // 2
     inset = width // 2
-    layer = cell.layout().layer(*tech.CONT)
     # rows along bottom and top, then columns between them
     runs = [
         ((outer.left + inset, outer.bottom + inset), (outer.right - inset, outer.bottom + inset)),
@@ -56,16 +53,39 @@ def _contacts(cell, outer, width):
         ((outer.left + inset, outer.bottom + inset + CONTACT_PITCH), (outer.left + inset, outer.top - inset - CONTACT_PITCH)),
         ((outer.right - inset, outer.bottom + inset + CONTACT_PITCH), (outer.right - inset, outer.top - inset - CONTACT_PITCH)),
     ]
-    for (x1, y1), (x2, y2) in runs:
-        length = max(x2 - x1, y2 - y1)
-        if length < 0:
-            continue
-        count = length // CONTACT_PITCH + 1
-        offset = (length - (count - 1) * CONTACT_PITCH) // 2 // tech.GRID * tech.GRID
-        for index in range(count):
-            step = offset + index * CONTACT_PITCH
-            x, y = (x1 + step, y1) if y1 == y2 else (x1, y1 + step)
-            cell.shapes(layer).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
+    for start, end in runs:
+        _contact_run(cell, start, end)
+
+
+def _contact_run(cell, start, end):
+    """Contacts at the contact pitch along a horizontal or vertical line, centred on it."""
+    size = tech.rule("Cnt.a")
+    half = size // 2
+    layer = cell.layout().layer(*tech.CONT)
+    (x1, y1), (x2, y2) = start, end
+    length = max(x2 - x1, y2 - y1)
+    if length < 0:
+        return
+    count = length // CONTACT_PITCH + 1
+    offset = (length - (count - 1) * CONTACT_PITCH) // 2 // tech.GRID * tech.GRID
+    for index in range(count):
+        step = offset + index * CONTACT_PITCH
+        x, y = (x1 + step, y1) if y1 == y2 else (x1, y1 + step)
+        cell.shapes(layer).insert(db.Box(x - half, y - half, x - half + size, y - half + size))
+
+
+def strip(cell, outer, top, width=RING_WIDTH):
+    """A ptap bar across a ptap ring, from its left side to its right, with its top edge at `top`."""
+    layout = cell.layout()
+    bar = db.Box(outer.left, top - width, outer.right, top)
+    cell.shapes(layout.layer(*tech.ACTIV)).insert(bar)
+    cell.shapes(layout.layer(*tech.METAL1)).insert(bar)
+    inset = width // 2
+    inner = db.Box(outer.left + width, bar.bottom, outer.right - width, bar.top)
+    _contact_run(cell, (inner.left + inset, inner.center().y), (inner.right - inset, inner.center().y))
+    margin = tech.rule("pSD.c")
+    cell.shapes(layout.layer(*tech.PSD)).insert(inner.enlarged(0, margin))
+    return bar
 
 
 def tie(cell, box, outer, to="bottom", width=RING_WIDTH):

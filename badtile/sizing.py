@@ -1,15 +1,3 @@
-"""Hand model of a current-starved stage: edge delay from stage current and node capacitance.
-
-An edge moves its output node through VDD - V_release at the stage current, where V_release is the
-input level at which the inverter device of the other side lets go of the node. The node carries the
-load and the net capacitance of the inverter devices, which is less than their junction and overlap
-capacitance because the starving devices' drain node shares its charge with the output as the edge starts.
-
-The three constants were fitted by least worst error to the stage bench (xschem/benches/stage.sch) on
-schematic netlists of stage_s, stage_m and stage_l at the five corners, outside CI; the worst error
-there was 12 %. Sign-off holds the model to the same bench on extracted netlists.
-"""
-
 RELEASE_RISE_V = 1.37
 RELEASE_FALL_V = 1.02
 DEVICE_F_PER_UM = 0.48e-15

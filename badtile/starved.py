@@ -9,7 +9,7 @@ from badtile.netlist import Circuit
 
 PORTS = ["IN", "OUT", "VBP", "VBN", "VDD", "VSS"]
 COLUMN_GAP = 2000
-ROW_GAP = 3000
+ROW_GAP = 3200
 RING_GAP = 1000
 WIRE = 300
 
@@ -97,6 +97,10 @@ def draw(layout, name, stage, devices):
     everything = pmos_box + body_of("MNS") + body_of("MN") + ntap_outer.enlarged(well, well)
     ptap = guard.ring(cell, everything, "ptap", "VSS", gap=RING_GAP)
     ptap_outer = ptap.box()
+
+    # ptap bar between the nmos row and the n-well
+    well_bottom = ntap_outer.bottom - well
+    guard.strip(cell, ptap_outer, well_bottom - tech.rule("NW.f1"))
     guard.thick_oxide(cell, ptap_outer)
 
     _route(cell, placed, ntap_outer, ptap_outer, left_width + COLUMN_GAP // 2)

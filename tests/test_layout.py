@@ -180,3 +180,19 @@ def test_ring_check_catches_a_segment_cut_from_a_built_stage(built, tmp_path):
     assert len(problems) == 1
     assert problems[0].startswith("stage_m: ptap ring VSS") and "Activ is open" in problems[0]
     assert rings.check(out / "gds" / "stage_m.gds")[1] == []
+
+
+@pytest.mark.parametrize("name", ["stage_s", "stage_m", "stage_l"])
+def test_stage_ptap_between_nmos_and_well(built, name):
+    out, _ = built
+    layout, top = read_built(out, name)
+    activ, implant, well = (flat_region(top, layer) for layer in (tech.ACTIV, tech.PSD, tech.NWELL))
+    nmos = (activ - implant - well).merged()
+    ptap = (activ & implant) - well
+    well_bottom = min(piece.bbox().bottom for piece in well.each())
+    assert nmos.count() >= 2
+    for device in nmos.each():
+        box = device.bbox()
+        column = db.Region(db.Box(box.left, box.top, box.right, well_bottom))
+        bars = (column & ptap).merged()
+        assert any(bar.bbox().width() == box.width() for bar in bars.each()), f"{name}: no ptap above nmos at {box}"

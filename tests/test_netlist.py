@@ -10,7 +10,7 @@ def cards(text):
     return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 
-def test_drawn_stage_against_hand_written():
+def test_drawn_stage_against_expected_netlist():
     recipes = build.load_recipes(build.ROOT / "cells")
     drawn = recipes["stage_m"].circuit("stage_m").spice()
     assert cards(drawn) == cards((CASES / "stage_m.spice").read_text())

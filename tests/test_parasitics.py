@@ -4,7 +4,7 @@ from badtile import parasitics
 
 # two pieces of OUT1 and one of IN: 3.2 + 1.1 fF between them, 0.5 fF inside OUT1, which is no coupling
 EXTRACTED = """\
-* hand-written case in the form Magic writes
+* test case in the form that Magic writes
 .subckt m IN OUT1 VDD
 X0 OUT1__a IN__b VDD VDD sg13_hv_pmos w=1u l=1u
 Cw0 IN__b OUT1__a 3.2e-15

@@ -1,4 +1,4 @@
-* stage_m written out from the stage schematic: starving pmos, inverter pmos, inverter nmos, starving nmos
+* expected netlist of stage_m: the sizes in cells/stage.py on the stage's connections, kept as a test case
 .subckt stage_m IN OUT VBP VBN VDD VSS
 XMPS np VBP VDD VDD sg13_hv_pmos w=48u l=4u ng=6
 XMP OUT IN np VDD sg13_hv_pmos w=16.5u l=0.45u ng=2
