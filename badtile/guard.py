@@ -69,10 +69,17 @@ def _contacts(cell, outer, width):
 
 
 def tie(cell, box, outer, to="bottom", width=RING_WIDTH):
-    """Metal1 straight from a box onto the middle of the ring's bottom or top side."""
+    """Metal1 straight from a box onto the middle of one side of the ring."""
+    middle = width // 2
     if to == "bottom":
-        return route.box(cell, tech.METAL1, box.left, outer.bottom + width // 2, box.right, box.top)
-    return route.box(cell, tech.METAL1, box.left, box.bottom, box.right, outer.top - width // 2)
+        return route.box(cell, tech.METAL1, box.left, outer.bottom + middle, box.right, box.top)
+    if to == "top":
+        return route.box(cell, tech.METAL1, box.left, box.bottom, box.right, outer.top - middle)
+    if to == "left":
+        return route.box(cell, tech.METAL1, outer.left + middle, box.bottom, box.right, box.top)
+    if to == "right":
+        return route.box(cell, tech.METAL1, box.left, box.bottom, outer.right - middle, box.top)
+    raise ValueError(f"a tie goes to the bottom, top, left or right side of a ring, not {to!r}")
 
 
 def thick_oxide(cell, outer):

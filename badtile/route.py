@@ -94,3 +94,29 @@ def label(cell, metal, box_, text):
     centre = box_.center()
     x, y = centre.x - centre.x % tech.GRID, centre.y - centre.y % tech.GRID
     cell.shapes(layout.layer(*tech.TEXTS[metal])).insert(db.Text(text, db.Trans(x, y)))
+
+
+class Turned:
+    """A cell seen through a transformation, so that every shape and instance inserted lands in `cell` transformed."""
+
+    def __init__(self, cell, trans):
+        self.cell = cell
+        self.trans = trans
+
+    def layout(self):
+        return self.cell.layout()
+
+    def shapes(self, layer_index):
+        return _TurnedShapes(self.cell.shapes(layer_index), self.trans)
+
+    def insert(self, instance):
+        return self.cell.insert(instance.transformed(self.trans))
+
+
+class _TurnedShapes:
+    def __init__(self, shapes, trans):
+        self.shapes = shapes
+        self.trans = trans
+
+    def insert(self, shape):
+        return self.shapes.insert(shape.transformed(self.trans))

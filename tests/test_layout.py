@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from badtile import build, rings, route, tech
+from badtile import build, guard, rings, route, tech
 from badtile.device import import_cell, wrap
 from badtile.magic import Request
 
@@ -117,6 +117,26 @@ def test_via_refuses_off_grid():
     cell = layout.create_cell("top")
     with pytest.raises(ValueError, match="off the 5 dbu grid"):
         route.via(cell, tech.VIA1, 3, 0)
+
+
+def test_turned_view_draws_turned():
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    view = route.Turned(cell, db.Trans.R180)
+    local = route.box(view, tech.METAL2, 100, 200, 400, 900)
+    assert local == db.Box(100, 200, 400, 900)
+    assert [shape.box for shape in cell.shapes(layout.layer(*tech.METAL2)).each()] == [db.Box(-400, -900, -100, -200)]
+
+
+def test_ring_tie_to_each_side():
+    layout = db.Layout()
+    cell = layout.create_cell("top")
+    outer = db.Box(-5000, -4000, 5000, 4000)
+    pad = db.Box(-1000, -200, 1000, 200)
+    assert guard.tie(cell, pad, outer, "left", 360) == db.Box(-4820, -200, 1000, 200)
+    assert guard.tie(cell, pad, outer, "right", 360) == db.Box(-1000, -200, 4820, 200)
+    with pytest.raises(ValueError, match="not 'middle'"):
+        guard.tie(cell, pad, outer, "middle")
 
 
 def metal_nets(layout, top):
