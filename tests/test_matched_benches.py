@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -6,9 +7,10 @@ import pytest
 from conftest import ROOT, needs
 
 BENCHES = ROOT / "build" / "benches"
+PERCENTS = (50, 100, 150)
 
 # ideal stand-ins: a diode of rd from VDD, each output a current-controlled copy with gain k,
-# and where rg is given an output conductance 1/rg that the bench's drain voltage works against
+# and where rg is given an output conductance 1/rg from VDD that the bench's drain voltage works against
 MIRROR = """\
 .subckt {name} IN {outs} VDD
 vsense VDD a 0
@@ -17,11 +19,19 @@ rd a IN {rd}
 .ends
 """
 
+# the kit's nmos diode as 125 kOhm, so each output sits at 1.0 V per 8 uA that one diode carries
+DIODE = """\
+.subckt sg13_hv_nmos D G S B w=1u l=1u ng=1
+rdiode D S 125k
+.ends
+"""
+
 
 def copy_lines(outputs):
     lines = []
     for index, (gain, rg) in enumerate(outputs, 1):
-        lines.append(f"f{index} VDD OUT{index} vsense {gain}")
+        if gain is not None:
+            lines.append(f"f{index} VDD OUT{index} vsense {gain}")
         if rg:
             lines.append(f"rg{index} VDD OUT{index} {rg}")
     return "\n".join(lines)
@@ -30,6 +40,15 @@ def copy_lines(outputs):
 def mirror_stand_in(name, rd, outputs):
     outs = " ".join(f"OUT{i}" for i in range(1, len(outputs) + 1))
     return MIRROR.format(name=name, outs=outs, rd=rd, copies=copy_lines(outputs))
+
+
+def mirrors(one_to_one, one_to_two=((2, None),), one_to_four=((4, None),)):
+    return (
+        DIODE
+        + mirror_stand_in("mirror_1x1", "50k", one_to_one)
+        + mirror_stand_in("mirror_1x2", "50k", one_to_two)
+        + mirror_stand_in("mirror_1x4", "50k", one_to_four)
+    )
 
 
 # an ideal pair: each side takes half the tail plus gm/2 of the input difference less the offset
@@ -58,30 +77,72 @@ def values(log, name):
     return [float(v) for v in re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)]
 
 
+def printed(log, name, count=1):
+    # ngspice exits 0 when a control line fails, so every figure is counted
+    found = values(log, name)
+    assert len(found) == count, f"{name} printed {len(found)} times, expected {count}"
+    assert all(math.isfinite(value) for value in found), f"{name} is not finite: {found}"
+    return found
+
+
+def mirror_figures(log):
+    figures = {"ratio_error_pct": printed(log, "ratio_error_pct", 12)}
+    for percent in PERCENTS:
+        for output in ("1x1_out1", "1x1_out2", "1x2_out1", "1x4_out1"):
+            for kind in ("v", "vs_in_pct"):
+                name = f"mirror_{output}_{kind}_{percent}"
+                figures[name] = printed(log, name)[0]
+        name = f"mirror_1x1_out1_vs_out2_pct_{percent}"
+        figures[name] = printed(log, name)[0]
+    return figures
+
+
 def test_mirror_ratio_error_from_output_conductance(tmp_path):
-    # rd 50.2 kOhm puts IN 0.4016 V below VDD at 8 uA; 10 MOhm of output conductance across it adds
-    # 40.16 nA, which is 0.502 % of 8 uA: just past the 0.5 % limit
-    stand_ins = (
-        mirror_stand_in("mirror_1x1", "50.2k", [(1, "10Meg"), (1, None)])
-        + mirror_stand_in("mirror_1x2", "50k", [(2, None)])
-        + mirror_stand_in("mirror_1x4", "50k", [(4.01, None)])
+    # at 4 uA OUT1 sits at 125k (4 uA + x), and x = (3.3 V - 0.5 V) / (139 MOhm + 125 kOhm) = 20.126 nA,
+    # 0.5031 % of 4 uA: just past the 0.5 % limit; at 8 uA and 12 uA the same works out to 0.2066 % and 0.1078 %
+    log = run_bench(tmp_path, "mirror", mirrors([(1, "139Meg"), (1, None)], one_to_four=[(4.01, None)]))
+    figures = mirror_figures(log)
+    assert figures["ratio_error_pct"] == pytest.approx(
+        [0.50315, 0, 0, 0.25, 0.20665, 0, 0, 0.25, 0.10782, 0, 0, 0.25], abs=1e-5
     )
-    errors = values(run_bench(tmp_path, "mirror", stand_ins), "ratio_error_pct")
-    assert errors == pytest.approx([0.502, 0.0, 0.0, 0.25], abs=1e-6)
+    assert max(figures["ratio_error_pct"]) > 0.5
+    assert figures["mirror_1x1_out1_v_50"] == pytest.approx(0.50252, abs=1e-5)
+    assert figures["mirror_1x1_out1_vs_out2_pct_50"] == pytest.approx(0.50315, abs=1e-5)
 
 
 def test_mirror_each_output_in_both_orders(tmp_path):
-    stand_ins = (
-        mirror_stand_in("mirror_1x1", "50k", [(1.004, None), (0.994, None)])
-        + mirror_stand_in("mirror_1x2", "50k", [(2, None)])
-        + mirror_stand_in("mirror_1x4", "50k", [(4, None)])
-    )
-    first = values(run_bench(tmp_path, "mirror", stand_ins), "ratio_error_pct")
-    swapped = stand_ins.replace("vsense 1.004", "vsense X").replace("vsense 0.994", "vsense 1.004").replace("vsense X", "vsense 0.994")
-    second = values(run_bench(tmp_path, "mirror", swapped), "ratio_error_pct")
-    assert first[:2] == pytest.approx([0.4, 0.6], abs=1e-6)
-    assert second[:2] == pytest.approx([0.6, 0.4], abs=1e-6)
-    assert max(first) == max(second) == pytest.approx(0.6, abs=1e-6)
+    first = mirror_figures(run_bench(tmp_path, "mirror", mirrors([(1.004, None), (0.994, None)])))
+    second = mirror_figures(run_bench(tmp_path, "mirror", mirrors([(0.994, None), (1.004, None)])))
+    assert first["ratio_error_pct"] == pytest.approx([0.4, 0.6, 0, 0] * 3, abs=1e-6)
+    assert second["ratio_error_pct"] == pytest.approx([0.6, 0.4, 0, 0] * 3, abs=1e-6)
+    assert max(first["ratio_error_pct"]) == max(second["ratio_error_pct"]) == pytest.approx(0.6, abs=1e-6)
+    assert first["mirror_1x1_out1_vs_in_pct_100"] == pytest.approx(0.4, abs=1e-6)
+    assert second["mirror_1x1_out2_vs_in_pct_100"] == pytest.approx(0.4, abs=1e-6)
+    assert first["mirror_1x1_out2_vs_in_pct_100"] == pytest.approx(-0.6, abs=1e-6)
+
+
+def test_mirror_outputs_held_by_diodes_of_their_own_current(tmp_path):
+    # one 125 kOhm stand-in per 8 uA of output current puts every output at 125k x the input current
+    figures = mirror_figures(run_bench(tmp_path, "mirror", mirrors([(1, None), (1, None)])))
+    for percent in PERCENTS:
+        for output in ("1x1_out1", "1x1_out2", "1x2_out1", "1x4_out1"):
+            assert figures[f"mirror_{output}_v_{percent}"] == pytest.approx(percent / 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, expected", [(1.00251, 0.251), (0.99749, -0.251)])
+def test_mirror_out1_against_out2_in_both_signs(tmp_path, gain, expected):
+    stand_ins = mirrors([(gain, None), (1, None)])
+    figures = mirror_figures(run_bench(tmp_path, "mirror", stand_ins))
+    for percent in PERCENTS:
+        assert figures[f"mirror_1x1_out1_vs_out2_pct_{percent}"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_mirror_open_output_prints_no_split(tmp_path):
+    stand_ins = mirrors([(1, None), (None, None)])
+    log = run_bench(tmp_path, "mirror", stand_ins)
+    assert values(log, "ratio_error_pct")[1::4] == pytest.approx([100, 100, 100])
+    for percent in PERCENTS:
+        assert values(log, f"mirror_1x1_out1_vs_out2_pct_{percent}") == []
 
 
 def test_pair_offset_in_both_signs(tmp_path):

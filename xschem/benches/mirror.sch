@@ -20,86 +20,114 @@ C {lab_pin.sym} 100 270 3 1 {name=p8 sig_type=std_logic lab=feed_1x1}
 C {gnd.sym} 100 330 0 0 {name=l2 lab=GND}
 C {vsource.sym} 550 150 0 0 {name=vout1_1x1 value=0 savecurrent=false}
 C {lab_pin.sym} 550 120 3 1 {name=p9 sig_type=std_logic lab=out1_1x1}
-C {lab_pin.sym} 550 180 1 0 {name=p10 sig_type=std_logic lab=hold1_1x1}
-C {vcvs.sym} 550 300 0 0 {name=ehold1_1x1 value=1}
-C {lab_pin.sym} 550 270 3 1 {name=p11 sig_type=std_logic lab=hold1_1x1}
-C {gnd.sym} 550 330 0 0 {name=l3 lab=GND}
-C {lab_pin.sym} 510 280 0 0 {name=p12 sig_type=std_logic lab=in_1x1}
-C {gnd.sym} 510 320 0 0 {name=l4 lab=GND}
-C {vsource.sym} 750 150 0 0 {name=vout2_1x1 value=0 savecurrent=false}
-C {lab_pin.sym} 750 120 3 1 {name=p13 sig_type=std_logic lab=out2_1x1}
-C {lab_pin.sym} 750 180 1 0 {name=p14 sig_type=std_logic lab=hold2_1x1}
-C {vcvs.sym} 750 300 0 0 {name=ehold2_1x1 value=1}
-C {lab_pin.sym} 750 270 3 1 {name=p15 sig_type=std_logic lab=hold2_1x1}
-C {gnd.sym} 750 330 0 0 {name=l5 lab=GND}
-C {lab_pin.sym} 710 280 0 0 {name=p16 sig_type=std_logic lab=in_1x1}
-C {gnd.sym} 710 320 0 0 {name=l6 lab=GND}
-C {mirror1.sym} 1200 0 0 0 {name=x_1x2 cell=mirror_1x2}
-C {lab_pin.sym} 1120 0 0 0 {name=p17 sig_type=std_logic lab=in_1x2}
-C {lab_pin.sym} 1200 -80 3 1 {name=p18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 0 0 1 {name=p19 sig_type=std_logic lab=out1_1x2}
-C {vsource.sym} 1000 150 0 0 {name=vin_1x2 value=0 savecurrent=false}
-C {lab_pin.sym} 1000 120 3 1 {name=p20 sig_type=std_logic lab=in_1x2}
-C {lab_pin.sym} 1000 180 1 0 {name=p21 sig_type=std_logic lab=feed_1x2}
-C {isource.sym} 1000 300 0 0 {name=iin_1x2 value=\{iref\}}
-C {lab_pin.sym} 1000 270 3 1 {name=p22 sig_type=std_logic lab=feed_1x2}
-C {gnd.sym} 1000 330 0 0 {name=l7 lab=GND}
-C {vsource.sym} 1450 150 0 0 {name=vout1_1x2 value=0 savecurrent=false}
-C {lab_pin.sym} 1450 120 3 1 {name=p23 sig_type=std_logic lab=out1_1x2}
-C {lab_pin.sym} 1450 180 1 0 {name=p24 sig_type=std_logic lab=hold1_1x2}
-C {vcvs.sym} 1450 300 0 0 {name=ehold1_1x2 value=1}
-C {lab_pin.sym} 1450 270 3 1 {name=p25 sig_type=std_logic lab=hold1_1x2}
-C {gnd.sym} 1450 330 0 0 {name=l8 lab=GND}
-C {lab_pin.sym} 1410 280 0 0 {name=p26 sig_type=std_logic lab=in_1x2}
-C {gnd.sym} 1410 320 0 0 {name=l9 lab=GND}
-C {mirror1.sym} 2100 0 0 0 {name=x_1x4 cell=mirror_1x4}
-C {lab_pin.sym} 2020 0 0 0 {name=p27 sig_type=std_logic lab=in_1x4}
-C {lab_pin.sym} 2100 -80 3 1 {name=p28 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 0 0 1 {name=p29 sig_type=std_logic lab=out1_1x4}
-C {vsource.sym} 1900 150 0 0 {name=vin_1x4 value=0 savecurrent=false}
-C {lab_pin.sym} 1900 120 3 1 {name=p30 sig_type=std_logic lab=in_1x4}
-C {lab_pin.sym} 1900 180 1 0 {name=p31 sig_type=std_logic lab=feed_1x4}
-C {isource.sym} 1900 300 0 0 {name=iin_1x4 value=\{iref\}}
-C {lab_pin.sym} 1900 270 3 1 {name=p32 sig_type=std_logic lab=feed_1x4}
-C {gnd.sym} 1900 330 0 0 {name=l10 lab=GND}
-C {vsource.sym} 2350 150 0 0 {name=vout1_1x4 value=0 savecurrent=false}
-C {lab_pin.sym} 2350 120 3 1 {name=p33 sig_type=std_logic lab=out1_1x4}
-C {lab_pin.sym} 2350 180 1 0 {name=p34 sig_type=std_logic lab=hold1_1x4}
-C {vcvs.sym} 2350 300 0 0 {name=ehold1_1x4 value=1}
-C {lab_pin.sym} 2350 270 3 1 {name=p35 sig_type=std_logic lab=hold1_1x4}
-C {gnd.sym} 2350 330 0 0 {name=l11 lab=GND}
-C {lab_pin.sym} 2310 280 0 0 {name=p36 sig_type=std_logic lab=in_1x4}
-C {gnd.sym} 2310 320 0 0 {name=l12 lab=GND}
+C {lab_pin.sym} 550 180 1 0 {name=p10 sig_type=std_logic lab=load_out1_1x1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 300 0 0 {name=md1_1x1 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 270 3 1 {name=p11 sig_type=std_logic lab=load_out1_1x1}
+C {lab_pin.sym} 530 300 0 0 {name=p12 sig_type=std_logic lab=load_out1_1x1}
+C {lab_pin.sym} 570 300 0 1 {name=p13 sig_type=std_logic lab=GND}
+C {gnd.sym} 570 330 0 0 {name=l3 lab=GND}
+C {vsource.sym} 910 150 0 0 {name=vout2_1x1 value=0 savecurrent=false}
+C {lab_pin.sym} 910 120 3 1 {name=p14 sig_type=std_logic lab=out2_1x1}
+C {lab_pin.sym} 910 180 1 0 {name=p15 sig_type=std_logic lab=load_out2_1x1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 910 300 0 0 {name=md2_1x1 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 270 3 1 {name=p16 sig_type=std_logic lab=load_out2_1x1}
+C {lab_pin.sym} 890 300 0 0 {name=p17 sig_type=std_logic lab=load_out2_1x1}
+C {lab_pin.sym} 930 300 0 1 {name=p18 sig_type=std_logic lab=GND}
+C {gnd.sym} 930 330 0 0 {name=l4 lab=GND}
+C {mirror1.sym} 2100 0 0 0 {name=x_1x2 cell=mirror_1x2}
+C {lab_pin.sym} 2020 0 0 0 {name=p19 sig_type=std_logic lab=in_1x2}
+C {lab_pin.sym} 2100 -80 3 1 {name=p20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 0 0 1 {name=p21 sig_type=std_logic lab=out1_1x2}
+C {vsource.sym} 1900 150 0 0 {name=vin_1x2 value=0 savecurrent=false}
+C {lab_pin.sym} 1900 120 3 1 {name=p22 sig_type=std_logic lab=in_1x2}
+C {lab_pin.sym} 1900 180 1 0 {name=p23 sig_type=std_logic lab=feed_1x2}
+C {isource.sym} 1900 300 0 0 {name=iin_1x2 value=\{iref\}}
+C {lab_pin.sym} 1900 270 3 1 {name=p24 sig_type=std_logic lab=feed_1x2}
+C {gnd.sym} 1900 330 0 0 {name=l5 lab=GND}
+C {vsource.sym} 2350 150 0 0 {name=vout1_1x2 value=0 savecurrent=false}
+C {lab_pin.sym} 2350 120 3 1 {name=p25 sig_type=std_logic lab=out1_1x2}
+C {lab_pin.sym} 2350 180 1 0 {name=p26 sig_type=std_logic lab=load_out1_1x2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2350 300 0 0 {name=md1a_1x2 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 270 3 1 {name=p27 sig_type=std_logic lab=load_out1_1x2}
+C {lab_pin.sym} 2330 300 0 0 {name=p28 sig_type=std_logic lab=load_out1_1x2}
+C {lab_pin.sym} 2370 300 0 1 {name=p29 sig_type=std_logic lab=GND}
+C {gnd.sym} 2370 330 0 0 {name=l6 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2510 300 0 0 {name=md1b_1x2 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2530 270 3 1 {name=p30 sig_type=std_logic lab=load_out1_1x2}
+C {lab_pin.sym} 2490 300 0 0 {name=p31 sig_type=std_logic lab=load_out1_1x2}
+C {lab_pin.sym} 2530 300 0 1 {name=p32 sig_type=std_logic lab=GND}
+C {gnd.sym} 2530 330 0 0 {name=l7 lab=GND}
+C {mirror1.sym} 3900 0 0 0 {name=x_1x4 cell=mirror_1x4}
+C {lab_pin.sym} 3820 0 0 0 {name=p33 sig_type=std_logic lab=in_1x4}
+C {lab_pin.sym} 3900 -80 3 1 {name=p34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3980 0 0 1 {name=p35 sig_type=std_logic lab=out1_1x4}
+C {vsource.sym} 3700 150 0 0 {name=vin_1x4 value=0 savecurrent=false}
+C {lab_pin.sym} 3700 120 3 1 {name=p36 sig_type=std_logic lab=in_1x4}
+C {lab_pin.sym} 3700 180 1 0 {name=p37 sig_type=std_logic lab=feed_1x4}
+C {isource.sym} 3700 300 0 0 {name=iin_1x4 value=\{iref\}}
+C {lab_pin.sym} 3700 270 3 1 {name=p38 sig_type=std_logic lab=feed_1x4}
+C {gnd.sym} 3700 330 0 0 {name=l8 lab=GND}
+C {vsource.sym} 4150 150 0 0 {name=vout1_1x4 value=0 savecurrent=false}
+C {lab_pin.sym} 4150 120 3 1 {name=p39 sig_type=std_logic lab=out1_1x4}
+C {lab_pin.sym} 4150 180 1 0 {name=p40 sig_type=std_logic lab=load_out1_1x4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4150 300 0 0 {name=md1a_1x4 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4170 270 3 1 {name=p41 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4130 300 0 0 {name=p42 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4170 300 0 1 {name=p43 sig_type=std_logic lab=GND}
+C {gnd.sym} 4170 330 0 0 {name=l9 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4310 300 0 0 {name=md1b_1x4 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4330 270 3 1 {name=p44 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4290 300 0 0 {name=p45 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4330 300 0 1 {name=p46 sig_type=std_logic lab=GND}
+C {gnd.sym} 4330 330 0 0 {name=l10 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4470 300 0 0 {name=md1c_1x4 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4490 270 3 1 {name=p47 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4450 300 0 0 {name=p48 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4490 300 0 1 {name=p49 sig_type=std_logic lab=GND}
+C {gnd.sym} 4490 330 0 0 {name=l11 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4630 300 0 0 {name=md1d_1x4 w=80u l=10u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4650 270 3 1 {name=p50 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4610 300 0 0 {name=p51 sig_type=std_logic lab=load_out1_1x4}
+C {lab_pin.sym} 4650 300 0 1 {name=p52 sig_type=std_logic lab=GND}
+C {gnd.sym} 4650 330 0 0 {name=l12 lab=GND}
 C {code_shown.sym} -260 480 0 0 {name=bench only_toplevel=false value=".param vdd=3.3
 .param iref=8u
 
 .control
 set num_threads=1
-op
+let reference = @iin_1x1[dc]
 
-let mirror_1x1_in_ua = i(vin_1x1)*1e6
-let mirror_1x1_out1_ua = i(vout1_1x1)*1e6
-let mirror_1x1_out2_ua = i(vout2_1x1)*1e6
-let mirror_1x1_vsg_v = v(vdd) - v(in_1x1)
-let mirror_1x2_in_ua = i(vin_1x2)*1e6
-let mirror_1x2_out1_ua = i(vout1_1x2)*1e6
-let mirror_1x2_vsg_v = v(vdd) - v(in_1x2)
-let mirror_1x4_in_ua = i(vin_1x4)*1e6
-let mirror_1x4_out1_ua = i(vout1_1x4)*1e6
-let mirror_1x4_vsg_v = v(vdd) - v(in_1x4)
-print mirror_1x1_in_ua mirror_1x1_out1_ua mirror_1x1_out2_ua mirror_1x1_vsg_v
-print mirror_1x2_in_ua mirror_1x2_out1_ua mirror_1x2_vsg_v
-print mirror_1x4_in_ua mirror_1x4_out1_ua mirror_1x4_vsg_v
+* each output into nmos diodes of its own current, at 0.5, 1 and 1.5 times the reference
+foreach percent 50 100 150
+  let feed = reference*$percent/100
+  alter iin_1x1 dc = feed
+  alter iin_1x2 dc = feed
+  alter iin_1x4 dc = feed
+  op
 
-* one figure per output, nominal ratio k
-let ratio_error_pct = 100*abs(i(vout1_1x1)/(1*i(vin_1x1)) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*abs(i(vout2_1x1)/(1*i(vin_1x1)) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*abs(i(vout1_1x2)/(2*i(vin_1x2)) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*abs(i(vout1_1x4)/(4*i(vin_1x4)) - 1)
-print ratio_error_pct
+  let mirror_1x1_out1_v_$percent = v(out1_1x1)
+  let mirror_1x1_out2_v_$percent = v(out2_1x1)
+  let mirror_1x2_out1_v_$percent = v(out1_1x2)
+  let mirror_1x4_out1_v_$percent = v(out1_1x4)
+  print mirror_1x1_out1_v_$percent mirror_1x1_out2_v_$percent mirror_1x2_out1_v_$percent mirror_1x4_out1_v_$percent
+
+  let mirror_1x1_out1_vs_in_pct_$percent = 100*(i(vout1_1x1)/(1*i(vin_1x1)) - 1)
+  let mirror_1x1_out2_vs_in_pct_$percent = 100*(i(vout2_1x1)/(1*i(vin_1x1)) - 1)
+  let mirror_1x2_out1_vs_in_pct_$percent = 100*(i(vout1_1x2)/(2*i(vin_1x2)) - 1)
+  let mirror_1x4_out1_vs_in_pct_$percent = 100*(i(vout1_1x4)/(4*i(vin_1x4)) - 1)
+  let mirror_1x1_out1_vs_out2_pct_$percent = 100*(i(vout1_1x1)/i(vout2_1x1) - 1)
+  print mirror_1x1_out1_vs_in_pct_$percent mirror_1x1_out2_vs_in_pct_$percent mirror_1x2_out1_vs_in_pct_$percent mirror_1x4_out1_vs_in_pct_$percent
+  print mirror_1x1_out1_vs_out2_pct_$percent
+
+  let ratio_error_pct = abs(mirror_1x1_out1_vs_in_pct_$percent)
+  print ratio_error_pct
+  let ratio_error_pct = abs(mirror_1x1_out2_vs_in_pct_$percent)
+  print ratio_error_pct
+  let ratio_error_pct = abs(mirror_1x2_out1_vs_in_pct_$percent)
+  print ratio_error_pct
+  let ratio_error_pct = abs(mirror_1x4_out1_vs_in_pct_$percent)
+  print ratio_error_pct
+end
 .endc
 "}
-T {mirror ratio testbench, outputs held at the diode voltage} -260 -300 0 0 0.4 0.4 {}
+T {mirror ratio testbench, each output into nmos diodes of its own current} -260 -300 0 0 0.4 0.4 {}
