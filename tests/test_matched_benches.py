@@ -130,11 +130,14 @@ def test_mirror_outputs_held_by_diodes_of_their_own_current(tmp_path):
 
 
 @pytest.mark.parametrize("gain, expected", [(1.00251, 0.251), (0.99749, -0.251)])
-def test_mirror_out1_against_out2_in_both_signs(tmp_path, gain, expected):
+def test_mirror_out1_against_out2_past_sigma_limit(tmp_path, gain, expected):
     stand_ins = mirrors([(gain, None), (1, None)])
     figures = mirror_figures(run_bench(tmp_path, "mirror", stand_ins))
     for percent in PERCENTS:
         assert figures[f"mirror_1x1_out1_vs_out2_pct_{percent}"] == pytest.approx(expected, abs=1e-6)
+    log = run_bench(tmp_path, "mirror_mismatch", stand_ins)
+    assert printed(log, "out1_vs_out2_pct") == pytest.approx([expected], abs=1e-6)
+    assert printed(log, "out1_vs_in_pct") == pytest.approx([expected], abs=1e-6)
 
 
 def test_mirror_open_output_prints_no_split(tmp_path):
@@ -143,6 +146,7 @@ def test_mirror_open_output_prints_no_split(tmp_path):
     assert values(log, "ratio_error_pct")[1::4] == pytest.approx([100, 100, 100])
     for percent in PERCENTS:
         assert values(log, f"mirror_1x1_out1_vs_out2_pct_{percent}") == []
+    assert values(run_bench(tmp_path, "mirror_mismatch", stand_ins), "out1_vs_out2_pct") == []
 
 
 def test_pair_offset_in_both_signs(tmp_path):
@@ -153,3 +157,14 @@ def test_pair_offset_in_both_signs(tmp_path):
     assert values(log, "offset_uv") == pytest.approx([501, 501, 0], abs=0.1)
     assert values(log, "pair_s_signed_offset_uv") == pytest.approx([501], abs=0.1)
     assert values(log, "pair_m_signed_offset_uv") == pytest.approx([-501], abs=0.1)
+
+
+@pytest.mark.parametrize("offset", ["1.001m", "-1.001m"])
+def test_pair_mismatch_offset_past_sigma_limit(tmp_path, offset):
+    log = run_bench(tmp_path, "pair_mismatch", PAIR.format(name="pair_m", vos=offset))
+    assert printed(log, "offset_mv") == pytest.approx([float(offset[:-1])], abs=1e-6)
+
+
+def test_pair_mismatch_open_drain_prints_no_offset(tmp_path):
+    stand_in = PAIR.format(name="pair_m", vos="0").replace("bn DN S", "bn VSS S")
+    assert values(run_bench(tmp_path, "pair_mismatch", stand_in), "offset_mv") == []
