@@ -126,13 +126,10 @@ class ResistorArray:
         return cell, [frame]
 
 
-# units 8 um apart, because end dummies any closer coupled more to the outer capacitor's top plates than
-# to the inner one's; a channel of 5 um between rows holds one bus
-CAP_GAP = 8000
-CHANNEL = 5000
-TIE_OFFSET = 1000
-ROW_EXTENSION = 5000
-CONNECTOR = 2000
+# Magic leaves a TopVia1 over a MIM unconnected, so each dummy's tie cut sits this far outside its MIM
+TIE_OFFSET = 600
+COM_CUTS = 4
+COM_CUT_PITCH = 500
 
 
 def clustered(counts):
@@ -143,12 +140,17 @@ def clustered(counts):
     return left + left[::-1]
 
 
-def bus_lengths(xs_by_net):
+def bus_lengths(xs_by_net, margin=0):
     """Length of each bus so that every capacitor gets the same bus length per unit, and no bus is shorter
-    than the span of its own units."""
-    per_unit = max((max(xs) - min(xs)) / len(xs) for xs in xs_by_net)
+    than the span of its own units and `margin`."""
+    per_unit = max((max(xs) - min(xs) + margin) / len(xs) for xs in xs_by_net)
     # on twice the grid, so that half of each length is on grid too
     return [tech.snap(per_unit * len(xs), 2 * tech.GRID) for xs in xs_by_net]
+
+
+def metal5_space(plate):
+    """Least Metal5 space beside a square bottom plate, which is wider than 10 um in the largest units."""
+    return tech.rule("Mn.f") if plate.width() > tech.rule("Mn.f_w") else tech.rule("Mn.e")
 
 
 @dataclass(frozen=True)
@@ -165,7 +167,8 @@ class Capacitor:
 
 @dataclass(frozen=True)
 class CapacitorArray:
-    """Two ratioed caps in common centroid in a core row, a ring of dummy units around it, one bottom plate."""
+    """Two ratioed caps in common centroid in one row, a dummy on VSS between every two core units and at
+    both ends, a VSS shield along each side of the row and one top-plate bus beyond each shield."""
 
     unit: Request
     capacitors: tuple
@@ -181,7 +184,7 @@ class CapacitorArray:
         return [self.unit]
 
     def ports(self):
-        return [c.top for c in self.capacitors] + [self.common]
+        return [c.top for c in self.capacitors] + [self.common, "VSS"]
 
     def counts(self):
         return [c.count for c in self.capacitors]
@@ -190,107 +193,125 @@ class CapacitorArray:
         first, second = self.capacitors
         return second.count / first.count
 
+    def columns(self):
+        """Capacitor index of each unit along the row, None for a dummy."""
+        row = [None]
+        for index in clustered(self.counts()):
+            row += [index, None]
+        return row
+
     def circuit(self, name):
         circuit = Circuit(name, self.ports())
-        for number, index in enumerate(clustered(self.counts()), 1):
+        core = dummy = 0
+        for index in self.columns():
+            # both plates of a dummy on VSS, so that LVS drops it
+            if index is None:
+                dummy += 1
+                circuit.add(f"D{dummy}", "cap_cmim", self.unit.w, self.unit.l, plus="VSS", minus="VSS")
+                continue
+            core += 1
             top = self.capacitors[index].top
-            circuit.add(f"C{number}", "cap_cmim", self.unit.w, self.unit.l, plus=top, minus=self.common)
+            circuit.add(f"C{core}", "cap_cmim", self.unit.w, self.unit.l, plus=top, minus=self.common)
         return circuit
 
     def draw(self, layout, name, devices):
         cell = layout.create_cell(name)
         unit = make(layout, self.unit, devices, f"{name}_unit")
-        mim = unit.activ
-        plate = unit.body
-        positions = clustered(self.counts())
-        columns = len(positions) + 2
-        pitch_x = plate.width() + CAP_GAP
-        pitch_y = mim.height() + CHANNEL
+        columns = self.columns()
+        pitch = unit.body.width() + metal5_space(unit.body)
+        placed = [place_at(cell, unit, column * pitch, 0, f"C{column}") for column in range(len(columns))]
+        core = [(each, index) for each, index in zip(placed, columns) if index is not None]
+        dummies = [each for each, index in zip(placed, columns) if index is None]
 
-        placed = {}
-        for row in range(3):
-            for column in range(columns):
-                placed[(row, column)] = place_at(cell, unit, column * pitch_x, row * pitch_y, f"C{row}_{column}")
-        core = [placed[(1, column)] for column in range(1, columns - 1)]
-        dummies = [((row, column), each) for (row, column), each in placed.items() if row != 1 or column in (0, columns - 1)]
-
-        # one bus a capacitor on TopMetal1, above the core row for the first and below for the second;
-        # every capacitor gets the same length of bus per unit, so the bus adds to both in the same ratio
-        width = tech.rule("TM1.a")
+        # the shields face each core plate across the same gap as the dummies beside it do
+        width, space = tech.rule("TM1.a"), tech.rule("TM1.b")
         half = width // 2
-        mim_row = core[0].activ
-        centre = tech.snap((core[0].activ.center().x + core[-1].activ.center().x) // 2)
-        members = [[each for each, which in zip(core, positions) if which == index] for index in range(2)]
-        xs_by_net = [[tech.snap(each.activ.center().x) for each in mine] for mine in members]
-        lengths = bus_lengths(xs_by_net)
+        plate = placed[0].box("PLUS")
+        gap = pitch - plate.width()
+        shield_rows = {0: (plate.top + gap, plate.top + gap + width), 1: (plate.bottom - gap - width, plate.bottom - gap)}
+        bus_rows = {0: shield_rows[0][1] + space + half, 1: shield_rows[1][0] - space - half}
+
+        # one bus a capacitor on TopMetal1, above the row for the first and below for the second; every
+        # capacitor gets the same length of bus per unit, and every bus passes the whole of each opening in
+        # its shield, so the bus adds to both in the same ratio
+        centre = tech.snap((core[0][0].activ.center().x + core[-1][0].activ.center().x) // 2)
+        xs_by_net = [[tech.snap(each.activ.center().x) for each, which in core if which == index] for index in range(2)]
+        opening = width + 2 * space
+        lengths = bus_lengths(xs_by_net, opening)
         buses = {}
-        for index, (capacitor, y) in enumerate(
-            zip(self.capacitors, (mim_row.top + CHANNEL // 2, mim_row.bottom - CHANNEL // 2))
-        ):
-            for each, x in zip(members[index], xs_by_net[index]):
-                top_plate = each.box("PLUS")
-                edge = top_plate.top if index == 0 else top_plate.bottom
+        for index, capacitor in enumerate(self.capacitors):
+            y = bus_rows[index]
+            for x in xs_by_net[index]:
+                edge = plate.top if index == 0 else plate.bottom
                 route.box(cell, tech.TOPMETAL1, x - half, edge, x - half + width, y)
             reach = lengths[index] // 2
-            buses[capacitor.top] = route.box(cell, tech.TOPMETAL1, centre - reach - half, y - half, centre + reach + half, y - half + width)
+            buses[capacitor.top] = route.box(cell, tech.TOPMETAL1, centre - reach, y - half, centre + reach, y - half + width)
 
-        # every dummy's top plate goes down to the bottom plate through a TopVia1 outside its MIM
-        via = tech.rule("TV1.a")
-        for (row, column), each in dummies:
-            box_ = each.activ
-            x, y = tech.snap(box_.center().x), tech.snap(box_.center().y)
-            if row == 0:
-                point = (x, box_.bottom - TIE_OFFSET - via // 2)
-            elif row == 2:
-                point = (x, box_.top + TIE_OFFSET + via // 2)
-            elif column == 0:
-                point = (box_.left - TIE_OFFSET - via // 2, y)
-            else:
-                point = (box_.right + TIE_OFFSET + via // 2, y)
-            _tie_plate(cell, each.box("PLUS"), point, width, via)
+        # each dummy's top plate strapped to both shields, and down to its own island of Metal5 through a
+        # TopVia1 in each strap
+        for each in dummies:
+            top_plate = each.box("PLUS")
+            x = tech.snap(top_plate.center().x)
+            route.box(cell, tech.TOPMETAL1, x - half, top_plate.top - half, x - half + width, shield_rows[0][0] + half)
+            route.box(cell, tech.TOPMETAL1, x - half, shield_rows[1][1] - half, x - half + width, top_plate.bottom + half)
+            _tie_plate(cell, each, x, "top")
+            _tie_plate(cell, each, x, "bottom")
 
-        # bottom plates joined along each row, and the rows joined by two connectors well beyond the ends of
-        # the buses, so that no Metal5 lies under a bus and each bus sees the same plates along its length
-        plates = db.Region()
-        first, last = placed[(1, 0)].box("MINUS"), placed[(1, columns - 1)].box("MINUS")
-        left, right = first.left - ROW_EXTENSION, last.right + ROW_EXTENSION
-        for row in range(3):
-            strip = db.Box()
-            for column in range(columns):
-                strip += placed[(row, column)].box("MINUS")
-            plates.insert(db.Box(left, strip.bottom, right, strip.top))
-        bottom, top = placed[(0, 0)].box("MINUS").bottom, placed[(2, 0)].box("MINUS").top
-        connectors = [db.Box(left, bottom, left + CONNECTOR, top), db.Box(right - CONNECTOR, bottom, right, top)]
-        for connector in connectors:
-            plates.insert(connector)
-        for shape in cell.shapes(layout.layer(*tech.TOPVIA1)).each():
-            cut = shape.box
-            plates.insert(cut.enlarged(tech.rule("TV1.c"), tech.rule("TV1.c")) + _nearest_plate(cut, placed.values()))
-        plates.merge()
-        cell.shapes(layout.layer(*tech.METAL5)).insert(plates)
-        sheet = connectors[0]
+        # the bottom plates of the core units joined on Metal4, which crosses under the dummies
+        row_y = tech.snap(plate.center().y)
+        pad = route.VIA_PAD
+        first, last = core[0][0].box("MINUS"), core[-1][0].box("MINUS")
+        strip = route.box(cell, tech.METAL4, first.left, row_y - pad // 2, last.right, row_y - pad // 2 + pad)
+        for each, _ in core:
+            x = tech.snap(each.activ.center().x)
+            for step in range(COM_CUTS):
+                offset = (2 * step - (COM_CUTS - 1)) * COM_CUT_PITCH // 2
+                _cut(cell, tech.VIA4, x + offset, row_y, tech.rule("Vn.a"))
+
+        frame = guard.ring(cell, cell.bbox(), "ptap", "VSS")
+        outer = frame.box()
+        sides = (outer.left + guard.RING_WIDTH // 2, outer.right - guard.RING_WIDTH // 2)
+        overhang = tech.rule("TV1.a") // 2 + tech.rule("TV1.d")
+
+        # shields from one side of the ring to the other, open only where a bus's own stubs pass, and taken
+        # down to the ring at both ends
+        for index, (low, high) in shield_rows.items():
+            shield = db.Region(db.Box(sides[0] - overhang, low, sides[1] + overhang, high))
+            for x in xs_by_net[index]:
+                shield -= db.Region(db.Box(x - opening // 2, low, x - opening // 2 + opening, high))
+            cell.shapes(layout.layer(*tech.TOPMETAL1)).insert(shield)
+            for x in sides:
+                _drop_to_ring(cell, x, (low + high) // 2)
 
         for capacitor in self.capacitors:
             route.label(cell, tech.TOPMETAL1, buses[capacitor.top], capacitor.top)
-        route.label(cell, tech.METAL5, sheet, self.common)
-        return cell, []
+        route.label(cell, tech.METAL4, strip, self.common)
+        return cell, [frame]
 
 
-def _nearest_plate(cut, placed):
-    """The bottom plate of the unit whose MIM lies nearest a tie cut."""
-    return min((each.box("MINUS") for each in placed), key=lambda b: b.center().sq_distance(cut.center()))
-
-
-def _tie_plate(cell, top_plate, point, width, via):
-    """TopMetal1 from a top plate out to a TopVia1 at `point` on the bottom plate."""
-    x, y = point
-    half = width // 2
-    cut = db.Box(x - via // 2, y - via // 2, x - via // 2 + via, y - via // 2 + via)
-    route.rect(cell, tech.TOPVIA1, cut)
-    enclosure = tech.rule("TV1.d")
-    pad = cut.enlarged(enclosure, enclosure)
-    if top_plate.left <= x <= top_plate.right:
-        lead = db.Box(x - half, min(y, top_plate.center().y), x - half + width, max(y, top_plate.center().y))
+def _tie_plate(cell, unit, x, side):
+    """A TopVia1 at `x` outside the MIM on one side of a unit, on a tab of its bottom plate."""
+    via, enclosure = tech.rule("TV1.a"), tech.rule("TV1.c")
+    mim, island = unit.activ, unit.box("MINUS")
+    if side == "top":
+        bottom = mim.top + TIE_OFFSET
+        tab = (island.top - enclosure, bottom + via + enclosure)
     else:
-        lead = db.Box(min(x, top_plate.center().x), y - half, max(x, top_plate.center().x), y - half + width)
-    route.rect(cell, tech.TOPMETAL1, lead + pad)
+        bottom = mim.bottom - TIE_OFFSET - via
+        tab = (bottom - enclosure, island.bottom + enclosure)
+    cut = route.rect(cell, tech.TOPVIA1, db.Box(x - via // 2, bottom, x - via // 2 + via, bottom + via))
+    route.box(cell, tech.METAL5, cut.left - enclosure, tab[0], cut.right + enclosure, tab[1])
+
+
+def _cut(cell, layer, x, y, size):
+    half = size // 2
+    return route.box(cell, layer, x - half, y - half, x - half + size, y - half + size)
+
+
+def _drop_to_ring(cell, x, y):
+    """Vias from TopMetal1 at (x, y) down to the ring's Metal1."""
+    route.stack(cell, x, y, tech.METAL1, tech.METAL4)
+    _cut(cell, tech.VIA4, x, y, tech.rule("Vn.a"))
+    cut = _cut(cell, tech.TOPVIA1, x, y, tech.rule("TV1.a"))
+    enclosure = tech.rule("TV1.c")
+    route.rect(cell, tech.METAL5, cut.enlarged(enclosure, enclosure))

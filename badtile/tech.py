@@ -74,7 +74,7 @@ NEEDED_RULES = (
     "Act.a", "Act.b", "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "Cnt.d",
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.d",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.e", "Mn.f", "Mn.f_w",
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
     "pSD.c", "pSD.d", "NW.c1", "NW.d1", "NW.e1", "NW.f1", "TGO.a", "TGO.c",
     "Gat.a3", "Gat.a4", "LU.b",

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from badtile import build, tech
+from badtile import build, rings, tech
 from badtile.arrays import Capacitor, CapacitorArray, Resistor, ResistorArray
 from badtile.magic import Request
 from conftest import ROOT
@@ -11,6 +11,7 @@ from test_matched_benches import run_bench, values
 
 RECIPES = build.load_recipes(ROOT / "cells")
 POLYRES = (128, 0)
+CAP_CELLS = ["cap_pair_s", "cap_pair_m", "cap_pair_l"]
 
 
 def built(tmp_path, device_cache, name):
@@ -49,6 +50,18 @@ def test_capacitor_array_refuses_odd_counts_and_wrong_kinds():
         Capacitor("TA", 3)
     with pytest.raises(ValueError, match="made of cap_cmim"):
         CapacitorArray(Request("rppd", 1, 10), (Capacitor("TA", 2), Capacitor("TB", 2)))
+
+
+def test_capacitor_array_dummies_between_core_units_on_vss():
+    recipe = RECIPES["cap_pair_m"]
+    assert recipe.columns() == [None, 1, None, 1, None, 0, None, 0, None, 1, None, 1, None]
+    circuit = recipe.circuit("cap_pair_m")
+    assert circuit.ports == ["TA", "TB", "COM", "VSS"]
+    dummies = [each for each in circuit.instances if each.name.startswith("D")]
+    core = [each for each in circuit.instances if each.name.startswith("C")]
+    assert len(dummies) == 7 and all(each.nets == {"plus": "VSS", "minus": "VSS"} for each in dummies)
+    assert [each.nets["plus"] for each in core] == ["TB", "TB", "TA", "TA", "TB", "TB"]
+    assert {each.nets["minus"] for each in core} == {"COM"}
 
 
 @pytest.mark.parametrize("name", ["res_pair_s", "res_pair_m", "res_pair_l", "dev_rppd_narrow", "dev_rppd_wide"])
@@ -92,6 +105,140 @@ def test_capacitor_ratio_from_drawn_geometry(tmp_path, device_cache, name):
     assert capacitance[first] > 50
 
 
+def side_halo():
+    """Magic's sidewall halo in dbu, from the kit's extraction rules."""
+    text = (tech.pdk_root() / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    halos = set(re.findall(r"^\s*sidehalo\s+(\S+)", text, re.M))
+    assert len(halos) == 1, f"the kit's extraction styles give sidehalo {halos or 'nowhere'}"
+    return tech.to_dbu(float(halos.pop()))
+
+
+def top_metal_nets(layout, top):
+    """TopMetal1 of each net labelled on it, and the rest of TopMetal1 as VSS."""
+    metal = flat(top, tech.TOPMETAL1).merged()
+    nets = {}
+    for text in top.shapes(layout.layer(*tech.TOPMETAL1_TEXT)).each():
+        point = db.Region(db.Box(text.text.x - 1, text.text.y - 1, text.text.x + 1, text.text.y + 1))
+        nets[text.text_string] = metal.interacting(point)
+    labelled = db.Region()
+    for region in nets.values():
+        labelled += region
+    nets["VSS"] = metal.not_interacting(labelled)
+    return nets
+
+
+def lanes(plate, halo):
+    """Strips beside each edge of a box, `halo` deep, with the side that faces the box."""
+    return [
+        (db.Box(plate.left - halo, plate.bottom, plate.left, plate.top), "left"),
+        (db.Box(plate.right, plate.bottom, plate.right + halo, plate.top), "right"),
+        (db.Box(plate.left, plate.bottom - halo, plate.right, plate.bottom), "bottom"),
+        (db.Box(plate.left, plate.top, plate.right, plate.top + halo), "top"),
+    ]
+
+
+def between(plate, piece, side):
+    """The box between a plate and a piece beside it, over the length where they face each other."""
+    if side in ("left", "right"):
+        left, right = (piece.right, plate.left) if side == "left" else (plate.right, piece.left)
+        return db.Box(left, max(plate.bottom, piece.bottom), right, min(plate.top, piece.top))
+    bottom, top = (piece.top, plate.bottom) if side == "bottom" else (plate.top, piece.bottom)
+    return db.Box(max(plate.left, piece.left), bottom, min(plate.right, piece.right), top)
+
+
+def unshielded(metal, plates, shield, halo):
+    """Pieces of `metal` within `halo` of a plate with no `shield` metal across the whole gap between them."""
+    found = []
+    for plate in plates:
+        for lane, side in lanes(plate, halo):
+            for piece in (metal & db.Region(lane)).each():
+                gap = between(plate, piece.bbox(), side)
+                if gap.width() <= 0 or gap.height() <= 0:
+                    found.append((plate, piece.bbox()))
+                    continue
+                # each piece of shield in the gap blocks the whole gap across its own width
+                blocked = db.Region()
+                for block in (shield & db.Region(gap)).each():
+                    box = block.bbox()
+                    if side in ("left", "right"):
+                        blocked.insert(db.Box(gap.left, box.bottom, gap.right, box.top))
+                    else:
+                        blocked.insert(db.Box(box.left, gap.bottom, box.right, gap.top))
+                if not (db.Region(gap) - blocked).is_empty():
+                    found.append((plate, piece.bbox()))
+    return found
+
+
+def depth(gap, side):
+    return gap.width() if side in ("left", "right") else gap.height()
+
+
+def dummy_facing_edges(units, dummies, halo):
+    """For each unit, how many of its edges have a dummy as the nearest unit within `halo`."""
+    counts = []
+    for unit in units:
+        count = 0
+        for lane, side in lanes(unit, halo):
+            facing = [other for other in units + dummies if other != unit and other.overlaps(lane)]
+            if facing:
+                count += min(facing, key=lambda other: depth(between(unit, other, side), side)) in dummies
+        counts.append(count)
+    return counts
+
+
+def drawn_units(layout, top):
+    """MIM of each top-plate net: TA, TB and the dummies under VSS."""
+    nets = top_metal_nets(layout, top)
+    mims = flat(top, tech.MIM).merged()
+    return nets, {net: [polygon.bbox() for polygon in mims.interacting(metal).each()] for net, metal in nets.items()}
+
+
+@pytest.mark.parametrize("name", CAP_CELLS)
+def test_capacitor_array_ring_closed(tmp_path, device_cache, name):
+    built(tmp_path, device_cache, name)
+    frames, problems = rings.check(tmp_path / "gds" / f"{name}.gds")
+    assert problems == []
+    assert [(frame["kind"], frame["net"]) for frame in frames] == [("ptap", "VSS")]
+
+
+@pytest.mark.parametrize("name", CAP_CELLS)
+def test_dummy_facing_edges_equal_per_unit(tmp_path, device_cache, name):
+    layout, top = built(tmp_path, device_cache, name)
+    _, units = drawn_units(layout, top)
+    recipe = RECIPES[name]
+    assert [len(units[c.top]) for c in recipe.capacitors] == recipe.counts()
+    assert len(units["VSS"]) == sum(recipe.counts()) + 1
+    halo = side_halo()
+    per_unit = [sum(dummy_facing_edges(units[c.top], units["VSS"], halo)) / c.count for c in recipe.capacitors]
+    assert per_unit[0] == per_unit[1] == 2
+
+
+@pytest.mark.parametrize("name", CAP_CELLS)
+def test_no_top_plate_net_faces_the_other_plates_unshielded(tmp_path, device_cache, name):
+    layout, top = built(tmp_path, device_cache, name)
+    nets, units = drawn_units(layout, top)
+    first, second = (c.top for c in RECIPES[name].capacitors)
+    halo = side_halo()
+    assert unshielded(nets[first], units[second], nets["VSS"], halo) == []
+    assert unshielded(nets[second], units[first], nets["VSS"], halo) == []
+
+
+@pytest.mark.parametrize("distance, cover, caught", [(7995, 0, True), (8000, 0, False), (4000, 2000, False), (4000, 1000, True)])
+def test_unshielded_metal_found_within_the_halo(distance, cover, caught):
+    # a 2 um plate and a bar above it, with a shield across `cover` of the plate's width
+    plate = db.Box(0, 0, 2000, 2000)
+    metal = db.Region(db.Box(-1000, 2000 + distance, 3000, 4000 + distance))
+    shield = db.Region(db.Box(0, 2500, cover, 3000)) if cover else db.Region()
+    assert bool(unshielded(metal, [plate], shield, 8000)) == caught
+
+
+def test_dummy_facing_edges_counts_the_nearest_unit():
+    # a unit with a dummy on its left, another unit nearer than the dummy on its right, and a dummy below
+    unit, other = db.Box(0, 0, 1000, 1000), db.Box(2000, 0, 3000, 1000)
+    dummies = [db.Box(-2000, 0, -1000, 1000), db.Box(4000, 0, 5000, 1000), db.Box(0, -9500, 1000, -8500), db.Box(0, -3000, 1000, -2000)]
+    assert dummy_facing_edges([unit, other], dummies, 8000) == [2, 1]
+
+
 def bench_ratios(bench):
     netlist = (ROOT / "build" / "benches" / f"{bench}.spice").read_text()
     return [float(k) for k in re.findall(r"let ratio_error_pct = 100\*abs\(\w+/\((\d+)\*", netlist)]
@@ -115,9 +262,9 @@ def test_resistor_bench_arithmetic(tmp_path):
 def test_capacitor_bench_arithmetic(tmp_path):
     # a 1 GOhm leak across a cap must not read as capacitance; cap_pair_s 0.502 % off, cap_pair_l 0.6 % low
     stand_ins = (
-        ".subckt cap_pair_s TA TB COM\nca TA COM 60f\ncb TB COM 60.3012f\n.ends\n"
-        ".subckt cap_pair_m TA TB COM\nca TA COM 130f\ncb TB COM 260f\nrleak TB COM 1G\n.ends\n"
-        ".subckt cap_pair_l TA TB COM\nca TA COM 600f\ncb TB COM 1789.2f\n.ends\n"
+        ".subckt cap_pair_s TA TB COM VSS\nca TA COM 60f\ncb TB COM 60.3012f\n.ends\n"
+        ".subckt cap_pair_m TA TB COM VSS\nca TA COM 130f\ncb TB COM 260f\nrleak TB COM 1G\n.ends\n"
+        ".subckt cap_pair_l TA TB COM VSS\nca TA COM 600f\ncb TB COM 1789.2f\n.ends\n"
     )
     errors = values(run_bench(tmp_path, "capacitors", stand_ins), "ratio_error_pct")
     assert errors == pytest.approx([0.502, 0.0, 0.6], abs=1e-4)
@@ -148,6 +295,17 @@ def test_bus_length_per_unit_equal_in_both_orders():
         per_unit = [length / len(xs) for length, xs in zip(lengths, order)]
         assert per_unit[0] == pytest.approx(per_unit[1], abs=5)
         assert all(length >= max(xs) - min(xs) for length, xs in zip(lengths, order))
+
+
+def test_bus_length_covers_the_margin_in_both_orders():
+    from badtile.arrays import bus_lengths
+
+    # 4.92 um of margin: the outer net needs (70 + 4.92) / 6 a unit, the inner one (10 + 4.92) / 2
+    inner, outer = [30000, 40000], [0, 10000, 20000, 50000, 60000, 70000]
+    for order in ((inner, outer), (outer, inner)):
+        lengths = bus_lengths(list(order), 4920)
+        assert sorted(lengths) == [24980, 74920]
+        assert all(length >= max(xs) - min(xs) + 4920 for length, xs in zip(lengths, order))
 
 
 @pytest.mark.parametrize("first, second", [("10.06k", "240.48k"), ("10.02k", "241.44k")])

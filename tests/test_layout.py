@@ -4,8 +4,10 @@ import klayout.db as db
 import pytest
 
 from badtile import build, rings, route, tech
+from badtile.arrays import CapacitorArray
 from badtile.device import import_cell, wrap
 from badtile.magic import Request
+from badtile.testcells import PassiveCell
 
 
 @pytest.fixture(scope="module")
@@ -69,9 +71,11 @@ def test_ring_record_beside_gds(built):
     for name in names:
         record = json.loads((out / "gds" / f"{name}.rings.json").read_text())
         assert record["cell"] == name
-        # a cell of MIM caps alone has no diffusion to tie, so it has no ring
-        if any(request.kind != "cap_cmim" for request in names[name].requests()):
-            assert record["rings"], name
+        # a lone MIM device has no diffusion to tie, so it has no ring; a capacitor array has its VSS ring
+        lone_mim = isinstance(names[name], PassiveCell) and names[name].request.kind == "cap_cmim"
+        assert bool(record["rings"]) != lone_mim, name
+        if isinstance(names[name], CapacitorArray):
+            assert [(ring["kind"], ring["net"]) for ring in record["rings"]] == [("ptap", "VSS")]
         if name.startswith("stage"):
             assert [ring["kind"] for ring in record["rings"]] == ["ntap", "ptap"]
             assert [ring["net"] for ring in record["rings"]] == ["VDD", "VSS"]

@@ -7,33 +7,36 @@ E {}
 C {cappair.sym} 0 0 0 0 {name=x_s cell=cap_pair_s}
 C {lab_pin.sym} -80 0 0 0 {name=p1 sig_type=std_logic lab=ta_s}
 C {lab_pin.sym} 80 0 0 1 {name=p2 sig_type=std_logic lab=tb_s}
-C {gnd.sym} 0 80 0 0 {name=l1 lab=GND}
+C {gnd.sym} -20 80 0 0 {name=l1 lab=GND}
+C {gnd.sym} 20 80 0 0 {name=l2 lab=GND}
 C {vsource.sym} -250 200 0 0 {name=vta_s value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} -250 170 3 1 {name=p3 sig_type=std_logic lab=ta_s}
-C {gnd.sym} -250 230 0 0 {name=l2 lab=GND}
+C {gnd.sym} -250 230 0 0 {name=l3 lab=GND}
 C {vsource.sym} 250 200 0 0 {name=vtb_s value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} 250 170 3 1 {name=p4 sig_type=std_logic lab=tb_s}
-C {gnd.sym} 250 230 0 0 {name=l3 lab=GND}
+C {gnd.sym} 250 230 0 0 {name=l4 lab=GND}
 C {cappair.sym} 900 0 0 0 {name=x_m cell=cap_pair_m}
 C {lab_pin.sym} 820 0 0 0 {name=p5 sig_type=std_logic lab=ta_m}
 C {lab_pin.sym} 980 0 0 1 {name=p6 sig_type=std_logic lab=tb_m}
-C {gnd.sym} 900 80 0 0 {name=l4 lab=GND}
+C {gnd.sym} 880 80 0 0 {name=l5 lab=GND}
+C {gnd.sym} 920 80 0 0 {name=l6 lab=GND}
 C {vsource.sym} 650 200 0 0 {name=vta_m value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} 650 170 3 1 {name=p7 sig_type=std_logic lab=ta_m}
-C {gnd.sym} 650 230 0 0 {name=l5 lab=GND}
+C {gnd.sym} 650 230 0 0 {name=l7 lab=GND}
 C {vsource.sym} 1150 200 0 0 {name=vtb_m value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} 1150 170 3 1 {name=p8 sig_type=std_logic lab=tb_m}
-C {gnd.sym} 1150 230 0 0 {name=l6 lab=GND}
+C {gnd.sym} 1150 230 0 0 {name=l8 lab=GND}
 C {cappair.sym} 1800 0 0 0 {name=x_l cell=cap_pair_l}
 C {lab_pin.sym} 1720 0 0 0 {name=p9 sig_type=std_logic lab=ta_l}
 C {lab_pin.sym} 1880 0 0 1 {name=p10 sig_type=std_logic lab=tb_l}
-C {gnd.sym} 1800 80 0 0 {name=l7 lab=GND}
+C {gnd.sym} 1780 80 0 0 {name=l9 lab=GND}
+C {gnd.sym} 1820 80 0 0 {name=l10 lab=GND}
 C {vsource.sym} 1550 200 0 0 {name=vta_l value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} 1550 170 3 1 {name=p11 sig_type=std_logic lab=ta_l}
-C {gnd.sym} 1550 230 0 0 {name=l8 lab=GND}
+C {gnd.sym} 1550 230 0 0 {name=l11 lab=GND}
 C {vsource.sym} 2050 200 0 0 {name=vtb_l value="dc \{vdd/2\} ac 1" savecurrent=false}
 C {lab_pin.sym} 2050 170 3 1 {name=p12 sig_type=std_logic lab=tb_l}
-C {gnd.sym} 2050 230 0 0 {name=l9 lab=GND}
+C {gnd.sym} 2050 230 0 0 {name=l12 lab=GND}
 C {code_shown.sym} -260 400 0 0 {name=bench only_toplevel=false value=".param vdd=3.3
 
 .control
