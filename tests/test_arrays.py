@@ -259,15 +259,87 @@ def test_resistor_bench_arithmetic(tmp_path):
     assert errors == pytest.approx([0.0, 0.502, 0.6], abs=1e-6)
 
 
+NOMINAL_CAPS = {"s": ("60f", "60f"), "m": ("130f", "260f"), "l": ("600f", "1800f")}
+CAP_FIGURES = [f"cap_pair_{size}_{name}_ff" for size in "sml" for name in ("ca", "cb", "cab")]
+
+
+def cap_stand_ins(**cells):
+    """Ideal stand-ins of the three capacitor cells; a cell given as (ca, cb, more lines) replaces the nominal one."""
+    text = ""
+    for size in "sml":
+        ca, cb, more = cells.get(size, (*NOMINAL_CAPS[size], ""))
+        text += f".subckt cap_pair_{size} TA TB COM VSS\nca TA COM {ca}\ncb TB COM {cb}\n{more}.ends\n"
+    return text
+
+
+def capacitor_figures(tmp_path, stand_ins):
+    """Every figure of the capacitor bench, each of which must be printed: ngspice exits 0 after a failed line."""
+    log = run_bench(tmp_path, "capacitors", stand_ins)
+    figures = {name: values(log, name) for name in ["ratio_error_pct", "coupling_pct"] + CAP_FIGURES}
+    for name, printed in figures.items():
+        assert len(printed) == (3 if name.endswith("_pct") else 1), f"{name} printed {len(printed)} times"
+    return figures
+
+
 def test_capacitor_bench_arithmetic(tmp_path):
-    # a 1 GOhm leak across a cap must not read as capacitance; cap_pair_s 0.502 % off, cap_pair_l 0.6 % low
-    stand_ins = (
-        ".subckt cap_pair_s TA TB COM VSS\nca TA COM 60f\ncb TB COM 60.3012f\n.ends\n"
-        ".subckt cap_pair_m TA TB COM VSS\nca TA COM 130f\ncb TB COM 260f\nrleak TB COM 1G\n.ends\n"
-        ".subckt cap_pair_l TA TB COM VSS\nca TA COM 600f\ncb TB COM 1789.2f\n.ends\n"
-    )
-    errors = values(run_bench(tmp_path, "capacitors", stand_ins), "ratio_error_pct")
-    assert errors == pytest.approx([0.502, 0.0, 0.6], abs=1e-4)
+    # cap_pair_s 0.502 % off, cap_pair_l 0.6 % low, and no coupling in any cell
+    stand_ins = cap_stand_ins(s=("60f", "60.3012f", ""), l=("600f", "1789.2f", ""))
+    figures = capacitor_figures(tmp_path, stand_ins)
+    assert figures["ratio_error_pct"] == pytest.approx([0.502, 0.0, 0.6], abs=1e-4)
+    assert figures["coupling_pct"] == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+def test_capacitor_coupling_just_past_the_limit(tmp_path):
+    # 0.3012 fF is 0.502 % of 60 fF, just past the 0.5 % limit; 2.988 fF is 0.498 % of 600 fF
+    stand_ins = cap_stand_ins(s=("60f", "60f", "cab TA TB 0.3012f\n"), l=("600f", "1800f", "cab TA TB 2.988f\n"))
+    figures = capacitor_figures(tmp_path, stand_ins)
+    assert figures["coupling_pct"] == pytest.approx([0.502, 0.0, 0.498], abs=1e-6)
+    assert figures["cap_pair_s_cab_ff"] == pytest.approx([0.3012], abs=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("smaller", ["first", "second"])
+def test_capacitor_coupling_against_the_smaller_in_both_orders(tmp_path, smaller):
+    # 0.6024 fF is 0.502 % of 120 fF and 0.251 % of 240 fF, so the figure must take the smaller capacitor
+    pair = ("120f", "240f") if smaller == "first" else ("240f", "120f")
+    stand_ins = cap_stand_ins(s=(*pair, "cab TA TB 0.6024f\n"))
+    figures = capacitor_figures(tmp_path, stand_ins)
+    assert figures["coupling_pct"] == pytest.approx([0.502, 0.0, 0.0], abs=1e-6)
+    assert figures["ratio_error_pct"][0] == pytest.approx(100.0 if smaller == "first" else 50.0, abs=1e-6)
+
+
+def test_capacitor_ratio_with_coupling_present(tmp_path):
+    # TA of cap_pair_m draws 130 + 0.5 fF with TA driven and TB draws 260.65 + 0.5 fF with TB driven; less
+    # the 0.5 fF between them, 260.65 / (2 * 130) - 1 = 0.25 %, where the plates' draws would give
+    # 261.15 / (2 * 130.5) - 1 = 0.0575 %; the coupling is 0.5 / 130 = 0.384615 %
+    stand_ins = cap_stand_ins(m=("130f", "260.65f", "cab TA TB 0.5f\n"))
+    figures = capacitor_figures(tmp_path, stand_ins)
+    assert figures["ratio_error_pct"] == pytest.approx([0.0, 0.25, 0.0], abs=1e-6)
+    assert figures["coupling_pct"] == pytest.approx([0.0, 0.384615, 0.0], abs=1e-6)
+    assert [figures[f"cap_pair_m_{name}_ff"][0] for name in ("ca", "cb", "cab")] == pytest.approx([130, 260.65, 0.5])
+
+
+def test_capacitor_leak_reads_as_neither_capacitance_nor_coupling(tmp_path):
+    # 1 MOhm conducts 1 uS, more than the 0.38 uS of 60 fF at 1 MHz
+    leaks = "rab TA TB 1Meg\nrbc TB COM 1Meg\nrav TA VSS 1Meg\n"
+    figures = capacitor_figures(tmp_path, cap_stand_ins(s=("60f", "60f", leaks)))
+    assert [figures[f"cap_pair_s_{name}_ff"][0] for name in ("ca", "cb", "cab")] == pytest.approx([60, 60, 0], abs=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+    assert figures["coupling_pct"] == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+
+
+def test_capacitor_bench_open_plate_fails_both_rows(tmp_path):
+    # with no capacitor on TB, the coupling divides by zero, and that line fails without stopping ngspice
+    stand_ins = cap_stand_ins().replace("cb TB COM 60f\n", "rb TB COM 1Meg\n")
+    log = run_bench(tmp_path, "capacitors", stand_ins)
+    assert values(log, "ratio_error_pct")[0] == pytest.approx(100)
+    assert values(log, "coupling_pct")[0] == pytest.approx(100)
+
+
+def test_capacitor_bench_missing_cell_fails(tmp_path):
+    stand_ins = cap_stand_ins().replace(".subckt cap_pair_m", ".subckt cap_pair_x")
+    with pytest.raises(AssertionError):
+        run_bench(tmp_path, "capacitors", stand_ins)
 
 
 @pytest.mark.parametrize("counts", [(2, 2), (2, 4), (2, 6), (6, 2), (4, 2)])
