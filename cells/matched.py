@@ -5,7 +5,7 @@ from badtile.pair import pair
 MIRRORS = {
     "mirror_1x1": mirror((6.25, 8, 1), [1, 1], input_count=4),
     "mirror_1x2": mirror((36, 8.4, 4), [2]),
-    "mirror_1x4": mirror((6.25, 4, 1), [4]),
+    "mirror_1x4": mirror((6.25, 6, 1), [4]),
 }
 
 # each side `count` devices of (w, l, nf)
