@@ -101,4 +101,109 @@ A second reading of the plan and the specification raised the cases below. Nothi
      - At each corner the end-point ratios are compared with those of the extracted ring driven at 0.5, 1 and 1.5 times that corner's I_ref, and no figure is given where the sweep falls short.
      - Not built yet. The rule stands in the reason of ``ringpair:spec:ratio_linearity``.
 
+Review of the V-to-I change
+---------------------------
+
+After the second review the plan moved from flipped voltage followers to two OTAs that force VINP and VINN onto the ends of R_V through pmos pass devices. A reading of the changed plan raised the cases below. None of these parts is built yet, so each stays open in the pending row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1a
+     - Body effect in an nmos follower's input device costs 17.5 % of gain, so 250 mV reaches only about 0.41 I_ref, and copies at unequal drain voltages give 40 to 99 nA of Id at Vid = 0.
+     - major
+     - Two OTAs force VINP and VINN onto the ends of R_V through pmos pass devices.
+     - Not built yet (``unbuilt:block:vtoi``, ``ringpair:spec:vtoi_*``).
+   * - V1
+     - A bridge powered from VDD gives a Vid proportional to VDD while the V-to-I's gain follows I_ref R_V, so one sensor state reads 1.41 at 2.7 V and 1.55 at 3.6 V, and no binding row sees it.
+     - major
+     - The block drives the bridge from IEXC, a copy of I_ref.
+     - Not built yet (``unbuilt:block:bias``, ``unbuilt:study:crossings``). The crossing study holds the ratio at a fixed bridge imbalance over supply and temperature.
+   * - V2
+     - At ss_bcs I_ref R_V is about 1.03 V, so 250 mV spans only 0.516 to 1.484 I_ref.
+     - major
+     - R_V of about 115 kOhm, and each Vid set from a DC run of Id / I_ref at its own corner.
+     - Not built yet (``ringpair:spec:vtoi_*``, ``ringpair:spec:ratio_linearity``).
+   * - V3
+     - One ring at the 0.45 % row puts 0.64 % on the ratio by itself, the V-to-I had no row, and a copy-mirror row at its budget fails one 20-sample draw in four.
+     - major
+     - One ring at most 0.32 %, a V-to-I row of at most 30 nA at Vid = 0 with its real sinks, and the copy mirror sized for about 0.19 % against its 0.25 % row.
+     - Not built yet (``ringpair:spec:ring_*``, ``ringpair:spec:vtoi_*``, ``ringpair:spec:bias_*``, ``ringpair:spec:ratio_mismatch``). The mirror primitive's own sigma row is in the next section.
+   * - V4
+     - At Vid = 0 the V-to-I barely moves at power-up, and at full scale at ff_wcs its settling and three sense periods take 7.4 to 8.4 us, past an 8 us window.
+     - major
+     - The start-up bench runs at Vid = -250 mV with a window of 10 us at most, and the V-to-I settles to 5 % within 3 us of the bias.
+     - Not built yet (``ringpair:spec:startup``).
+   * - V5
+     - The supply table left out the V-to-I's bias diode for its tails and sinks.
+     - minor
+     - The branch is counted with IEXC, 132 uA at the worst crossing.
+     - Not built yet (``ringpair:spec:supply_current``).
+   * - M1
+     - A five-stage ring of stage_m devices with 30 fF on each node bows by 0.58, 0.90 and 0.53 % of span at tt, ss -40 C 2.7 V and ff 125 C 3.6 V (a schematic sweep outside the repository), so the rings alone miss a 0.45 % share.
+     - major
+     - The linearity budget is split again: rings 0.75 %, V-to-I 0.1 %, coupling 0.1 %, and the ring is sized for its own linearity row and the frequency window together.
+     - Not built yet (``ringpair:spec:ring_*``, ``ringpair:spec:vtoi_*``, ``ringpair:spec:ratio_linearity``).
+
+Layouts of the primitives
+-------------------------
+
+The primitives were read again as a circuit designer reads a layout, with extracted netlists and second simulations. Each case below was mended, and the figures after the fix come from ``signoff run signoff/primitives.toml`` and ``python -m badtile.parasitics`` on its extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The two outputs of mirror_1x1 were not routed alike: extracted coupling to IN of 12.8 fF on OUT1 and 3.6 fF on OUT2, and 4.4 fF and 8.2 fF to VDD and the substrate.
+     - major
+     - Two rows, the lower one the upper turned half a turn with the matched outputs exchanged, so the routing of one output is the image of the other's. Both outputs now couple 10.1 fF to IN and 6.5 fF to VDD and the substrate.
+     - ``tests/test_matched.py`` (``test_layout_invariant_under_half_turn``, on the built mirror_1x1 and pair_l); the mirror testbench's OUT1 against OUT2.
+   * - P2
+     - The two sides of pair_l were not routed alike: DN to VSS 11.5 fF against DP 8.4 fF, DP to INN 1.4 fF against DN to INP 0.1 fF.
+     - major
+     - The pair uses the same two rows. DP and DN now couple 9.37 fF to VSS and 0.55 fF to the opposite input.
+     - As P1; ``pair_offset`` reads 0.017 uV.
+   * - P3
+     - One row of IN OUT1 OUT2 OUT2 OUT1 IN matches to first order only, so a curved gradient lands unequally on the sense and reference copies.
+     - major
+     - Equal first and second moments (x, y, x2, y2 and xy) about the centre for matched outputs.
+     - ``tests/test_matched.py`` (``test_matched_branches_have_equal_moments_in_both_orders``, for three patterns).
+   * - P4
+     - The mirror testbench held every output at the input's gate voltage, where the error cancels, and never printed OUT1 against OUT2.
+     - major
+     - Each output drives kit nmos diodes at its own current over 0.5, 1 and 1.5 I_ref, and the testbench prints OUT1 against OUT2.
+     - ``mirror_ratio`` (0.420 % at ff_bcs); the stand-in tests in ``tests/test_matched_benches.py``. mirror_1x4 missed the row at 4 um length (0.516 %) and was drawn at 6 um.
+   * - P5
+     - No mismatch was simulated for the mirror or the pair.
+     - major
+     - Own rows ``mirror_sigma`` (0.25 %) and ``pair_offset_sigma`` (1 mV), 200 fixed-seed samples each.
+     - The two rows, 0.212 % and 0.740 mV, against Pelgrom estimates of 0.203 % and 0.697 mV (``doc/primitives.rst``).
+   * - P6
+     - The capacitor testbench drove both top plates with one source, so coupling between TA and TB carried no current (1.58 fF in cap_pair_s, 2.5 % of each capacitor).
+     - major
+     - One top plate driven at a time with the other at AC ground, and an own row ``capacitor_coupling`` of 0.5 % of the smaller capacitor.
+     - The row (0 % as extracted); ``tests/test_arrays.py``, where a stand-in with coupling just past the limit reads past it.
+   * - P7
+     - The capacitor buses ran along the other capacitor's units, the dummies' top plates were on COM, and units 8 um apart left the dummies too far away to set the edge environment.
+     - major
+     - A dummy on VSS between every two core units, VSS shields between each bus and the row, a ptap ring, and units at the least Metal5 space.
+     - ``capacitor_ratio`` (0.048 %) and ``capacitor_coupling``; ``tests/test_arrays.py`` counts dummy-facing edges and looks for TA and TB metal within 8 um without VSS between.
+   * - P8
+     - The stage had no p+ tap between its nmos devices and the n-well, only the outer ring.
+     - minor
+     - A ptap bar across the ptap ring between the nmos row and the well.
+     - ``tests/test_layout.py`` (``test_stage_ptap_between_nmos_and_well``); drc and lvs of the stage cells.
+
 Not reached by the reviewers, and left to a run each once the block exists: V-to-I headroom at 2.7 V, ss, -40 C; V-to-I clipping at 250 mV within its current budget; output-buffer crowbar current at slow ring edges; start-up with the bias decoupling caps in place; rppd voltage nonlinearity; and the equal-current ratio against supply through channel-length modulation of the V-to-I output.
