@@ -94,7 +94,7 @@ A second reading of the plan and the specification raised the cases below. Nothi
      - A flipped voltage follower lets its input device's source move only over Vt - Vov of the input device, about 0.5 V at tt and less at ff and 125 C. One die must accept 1.225 V to 1.925 V (about 0.6 V at the sources after body effect), and a fixed level shift at the input only moves that window. With a pmos shifter the nmos pair's source lands near VDD/2, above its drain at about 1.0 V, so the pair leaves saturation.
      - major
      - The level shifter goes inside each follower's loop, between the input device's drain and the feedback gate, with headroom checked at ss and ff at 2.7 V and at 3.6 V.
-     - Not built yet. The rule stands in the reason of ``unbuilt:block:vtoi``, and the case stays open there until a DC sweep of the V-to-I over common mode at those four points is run.
+     - Not built yet. The plan then left flipped voltage followers for two OTAs (S1a below), and the saturation margin over common mode stays open in ``unbuilt:block:vtoi``.
    * - S2
      - The linearity bench steps Vid by the nominal formula, and nothing checks the control current that results. A V-to-I at 85 % of its gain spans only 0.575 to 1.425 I_ref, and a bow of 1.16 % of span then reads about 0.99 % and passes.
      - major
@@ -119,7 +119,7 @@ After the second review the plan moved from flipped voltage followers to two OTA
      - Body effect in an nmos follower's input device costs 17.5 % of gain, so 250 mV reaches only about 0.41 I_ref, and copies at unequal drain voltages give 40 to 99 nA of Id at Vid = 0.
      - major
      - Two OTAs force VINP and VINN onto the ends of R_V through pmos pass devices.
-     - Not built yet (``unbuilt:block:vtoi``, ``ringpair:spec:vtoi_*``).
+     - Not built yet (``unbuilt:block:vtoi``). Its own rows are written with the cell.
    * - V1
      - A bridge powered from VDD gives a Vid proportional to VDD while the V-to-I's gain follows I_ref R_V, so one sensor state reads 1.41 at 2.7 V and 1.55 at 3.6 V, and no binding row sees it.
      - major
@@ -129,12 +129,12 @@ After the second review the plan moved from flipped voltage followers to two OTA
      - At ss_bcs I_ref R_V is about 1.03 V, so 250 mV spans only 0.516 to 1.484 I_ref.
      - major
      - R_V of about 115 kOhm, and each Vid set from a DC run of Id / I_ref at its own corner.
-     - Not built yet (``ringpair:spec:vtoi_*``, ``ringpair:spec:ratio_linearity``).
+     - Not built yet (``unbuilt:block:vtoi``, ``ringpair:spec:ratio_linearity``).
    * - V3
      - One ring at the 0.45 % row puts 0.64 % on the ratio by itself, the V-to-I had no row, and a copy-mirror row at its budget fails one 20-sample draw in four.
      - major
      - One ring at most 0.32 %, a V-to-I row of at most 30 nA at Vid = 0 with its real sinks, and the copy mirror sized for about 0.19 % against its 0.25 % row.
-     - Not built yet (``ringpair:spec:ring_*``, ``ringpair:spec:vtoi_*``, ``ringpair:spec:bias_*``, ``ringpair:spec:ratio_mismatch``). The mirror primitive's own sigma row is in the next section.
+     - Not built yet (``unbuilt:block:ring``, ``unbuilt:block:vtoi``, ``unbuilt:block:bias``, ``ringpair:spec:ratio_mismatch``). The mirror primitive's own sigma row is in the next section.
    * - V4
      - At Vid = 0 the V-to-I barely moves at power-up, and at full scale at ff_wcs its settling and three sense periods take 7.4 to 8.4 us, past an 8 us window.
      - major
@@ -149,7 +149,7 @@ After the second review the plan moved from flipped voltage followers to two OTA
      - A five-stage ring of stage_m devices with 30 fF on each node bows by 0.58, 0.90 and 0.53 % of span at tt, ss -40 C 2.7 V and ff 125 C 3.6 V (a schematic sweep outside the repository), so the rings alone miss a 0.45 % share.
      - major
      - The linearity budget is split again: rings 0.75 %, V-to-I 0.1 %, coupling 0.1 %, and the ring is sized for its own linearity row and the frequency window together.
-     - Not built yet (``ringpair:spec:ring_*``, ``ringpair:spec:vtoi_*``, ``ringpair:spec:ratio_linearity``).
+     - Not built yet (``unbuilt:block:ring``, ``unbuilt:block:vtoi``, ``ringpair:spec:ratio_linearity``).
 
 Layouts of the primitives
 -------------------------
