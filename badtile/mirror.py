@@ -247,9 +247,14 @@ class MatchedRows:
                 offset = db.Trans(xs[k] - _centre(device), source_y - source.bottom)
                 placed.append(place(view, device, offset, f"unit{len(placed)}"))
 
+            # the diode's drain track on the centre line, and the vias on it, are their own image, so the
+            # turned half leaves them to the first
+            first = not halves
             tracks = {}
             for terminal, heights in (("D", drain_y), ("G", gate_y)):
                 for net, y in heights.items():
+                    if y == 0 and not first:
+                        continue
                     left, right = span(terminal, net)
                     tracks[terminal, net] = route.wire(view, tech.METAL3, (left, y), (right, y), TRACK)
 
@@ -258,7 +263,11 @@ class MatchedRows:
                 branch = self.branches[role]
                 gate, drain = unit.box("G").center(), unit.box("D").center()
                 route.drop(view, tech.snap(gate.x), tech.snap(gate.y), gate_y[branch.gate], TRACK, from_metal1=True)
-                route.drop(view, tech.snap(drain.x), tech.snap(drain.y), drain_y[branch.drain], TRACK)
+                end = drain_y[branch.drain]
+                if end == 0 and not first:
+                    route.wire(view, tech.METAL2, (tech.snap(drain.x), tech.snap(drain.y)), (tech.snap(drain.x), end), TRACK)
+                else:
+                    route.drop(view, tech.snap(drain.x), tech.snap(drain.y), end, TRACK)
 
             for net, x in connector_x.items():
                 heights = drain_y if net in drain_y else gate_y
