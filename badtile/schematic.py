@@ -22,6 +22,40 @@ class SchematicError(ValueError):
     pass
 
 
+
+def take(devices, what, match, path, error=SchematicError):
+    """Remove and return the one device of `devices` that `match` picks; `what` names its role in the message."""
+    found = [device for device in devices if match(device)]
+    if len(found) != 1:
+        named = ", ".join(device.name for device in found) or "none"
+        raise error(f"{path}: the layout draws one device as {what}; the schematic has {named}")
+    devices.remove(found[0])
+    return found[0]
+
+
+def rail(devices, kind, path, error=SchematicError):
+    """The one body net of every device of `kind`."""
+    bulks = {device.nets["B"] for device in devices if device.kind == kind}
+    if len(bulks) != 1:
+        raise error(f"{path}: every {kind} body must be on one net, the schematic gives {sorted(bulks) or 'none'}")
+    return bulks.pop()
+
+
+def series(devices, start, end, path, error=SchematicError):
+    """Remove the rppd devices from net `start` to net `end` and return them in series order, each with the net it
+    leads to."""
+    found, net = [], start
+    while net != end:
+        step = [d for d in devices if d.kind == "rppd" and net in (d.nets["PLUS"], d.nets["MINUS"])]
+        if len(step) != 1:
+            raise error(f"{path}: the layout draws one rppd chain from {start} to {end}; at {net} it finds "
+                        f"{', '.join(d.name for d in step) or 'none'}")
+        device = step[0]
+        devices.remove(device)
+        net = device.nets["MINUS"] if device.nets["PLUS"] == net else device.nets["PLUS"]
+        found.append((device, net))
+    return found
+
 @dataclass(frozen=True)
 class Device:
     name: str

@@ -29,6 +29,18 @@ class BiasError(schematic.SchematicError):
     pass
 
 
+def _take(devices, what, match, path):
+    return schematic.take(devices, what, match, path, BiasError)
+
+
+def _rail(devices, kind, path):
+    return schematic.rail(devices, kind, path, BiasError)
+
+
+def _series(devices, start, end, path):
+    return schematic.series(devices, start, end, path, BiasError)
+
+
 @dataclass(frozen=True)
 class Resistor:
     """An rppd of the schematic drawn as `parts` equal upright parts."""
@@ -92,37 +104,6 @@ class Plan:
 
 def _part(device):
     return Request(device.kind, round(device.w / device.ng, 6), device.l, 1)
-
-
-def _take(devices, what, match, path):
-    found = [device for device in devices if match(device)]
-    if len(found) != 1:
-        named = ", ".join(device.name for device in found) or "none"
-        raise BiasError(f"{path}: the layout draws one device as {what}; the schematic has {named}")
-    devices.remove(found[0])
-    return found[0]
-
-
-def _rail(devices, kind, path):
-    bulks = {device.nets["B"] for device in devices if device.kind == kind}
-    if len(bulks) != 1:
-        raise BiasError(f"{path}: every {kind} body must be on one net, the schematic gives {sorted(bulks)}")
-    return bulks.pop()
-
-
-def _series(devices, start, end, path):
-    """The rppd devices from net `start` to net `end` in series order."""
-    found, net = [], start
-    while net != end:
-        step = [d for d in devices if d.kind == "rppd" and net in (d.nets["PLUS"], d.nets["MINUS"])]
-        if len(step) != 1:
-            raise BiasError(f"{path}: the layout draws one rppd chain from {start} to {end}; at {net} it finds "
-                            f"{', '.join(d.name for d in step) or 'none'}")
-        device = step[0]
-        devices.remove(device)
-        net = device.nets["MINUS"] if device.nets["PLUS"] == net else device.nets["PLUS"]
-        found.append((device, net))
-    return found
 
 
 def read_plan(path, name="bias"):

@@ -16,6 +16,14 @@ class OutbufError(schematic.SchematicError):
     pass
 
 
+def _take(devices, what, match, path):
+    return schematic.take(devices, what, match, path, OutbufError)
+
+
+def _rail(devices, kind, path):
+    return schematic.rail(devices, kind, path, OutbufError)
+
+
 @dataclass(frozen=True)
 class Plan:
     ports: list
@@ -41,22 +49,6 @@ class Plan:
         return list(dict.fromkeys(self.first.requests() + list(self.last.values())))
 
 
-def _one(devices, what, match, path):
-    found = [device for device in devices if match(device)]
-    if len(found) != 1:
-        named = ", ".join(device.name for device in found) or "none"
-        raise OutbufError(f"{path}: the layout draws one device as {what}; the schematic has {named}")
-    devices.remove(found[0])
-    return found[0]
-
-
-def _rail(devices, kind, path):
-    bulks = {device.nets["B"] for device in devices if device.kind == kind}
-    if len(bulks) != 1:
-        raise OutbufError(f"{path}: every {kind} body must be on one net, the schematic gives {sorted(bulks) or 'none'}")
-    return bulks.pop()
-
-
 def read_plan(path, name="outbuf"):
     """Every device of the buffer by its role, found from its connections."""
     top = schematic.read(path).cell(name)
@@ -74,17 +66,17 @@ def read_plan(path, name="outbuf"):
         return lambda device: device.kind == kind and all(device.nets[key] == net for key, net in nets.items())
 
     # the last inverter runs from the rails; the first hangs from its starving devices
-    last_p = _one(remaining, f"the pmos from {vdd} to a drain shared with an nmos on {vss}", lambda d: d.kind == "sg13_hv_pmos"
+    last_p = _take(remaining, f"the pmos from {vdd} to a drain shared with an nmos on {vss}", lambda d: d.kind == "sg13_hv_pmos"
                   and d.nets["S"] == vdd and any(o.kind == "sg13_hv_nmos" and o.nets["S"] == vss
                                                  and o.nets["D"] == d.nets["D"] and o.nets["G"] == d.nets["G"]
                                                  for o in remaining), path)
     output, middle = last_p.nets["D"], last_p.nets["G"]
-    last_n = _one(remaining, f"the nmos from {output} to {vss}", mos("sg13_hv_nmos", D=output, G=middle, S=vss), path)
-    first_p = _one(remaining, f"the pmos that drives {middle}", mos("sg13_hv_pmos", D=middle), path)
+    last_n = _take(remaining, f"the nmos from {output} to {vss}", mos("sg13_hv_nmos", D=output, G=middle, S=vss), path)
+    first_p = _take(remaining, f"the pmos that drives {middle}", mos("sg13_hv_pmos", D=middle), path)
     source_p, input = first_p.nets["S"], first_p.nets["G"]
-    first_n = _one(remaining, f"the nmos that drives {middle} from {input}", mos("sg13_hv_nmos", D=middle, G=input), path)
-    starve_p = _one(remaining, f"the pmos from {vdd} to {source_p}", mos("sg13_hv_pmos", D=source_p, S=vdd), path)
-    starve_n = _one(remaining, f"the nmos from {first_n.nets['S']} to {vss}",
+    first_n = _take(remaining, f"the nmos that drives {middle} from {input}", mos("sg13_hv_nmos", D=middle, G=input), path)
+    starve_p = _take(remaining, f"the pmos from {vdd} to {source_p}", mos("sg13_hv_pmos", D=source_p, S=vdd), path)
+    starve_n = _take(remaining, f"the nmos from {first_n.nets['S']} to {vss}",
                     mos("sg13_hv_nmos", D=first_n.nets["S"], S=vss), path)
     if remaining:
         raise OutbufError(f"{path}: the layout has no place for {', '.join(d.name for d in remaining)}")

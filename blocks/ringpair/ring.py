@@ -32,6 +32,10 @@ class RingError(schematic.SchematicError):
     pass
 
 
+def _take(devices, what, match, path):
+    return schematic.take(devices, what, match, path, RingError)
+
+
 @dataclass(frozen=True)
 class Bias:
     """A bias device of the schematic, drawn as `parts` equal single fingers."""
@@ -86,15 +90,6 @@ class Plan:
             + [bias.part for bias in self.nmos + self.pmos]
             + [part, load, self.decoupling_n.request(), self.decoupling_p.request()]
         )
-
-
-def _take(devices, what, match, path):
-    found = [device for device in devices if match(device)]
-    if len(found) != 1:
-        named = ", ".join(device.name for device in found) or "none"
-        raise RingError(f"{path}: the layout draws one device as {what}; the schematic has {named}")
-    devices.remove(found[0])
-    return found[0]
 
 
 def _alike(devices, what, path):

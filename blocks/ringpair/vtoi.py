@@ -33,6 +33,18 @@ class VtoiError(schematic.SchematicError):
     pass
 
 
+def _take(devices, what, match, path):
+    return schematic.take(devices, what, match, path, VtoiError)
+
+
+def _rail(devices, kind, path):
+    return schematic.rail(devices, kind, path, VtoiError)
+
+
+def _series(devices, start, end, path):
+    return schematic.series(devices, start, end, path, VtoiError)
+
+
 @dataclass(frozen=True)
 class Resistor:
     """An rppd of the schematic drawn as `parts` equal upright parts, from net `plus` to net `minus`."""
@@ -146,37 +158,6 @@ def parts(device):
             return count
         count += 2
     raise VtoiError(f"{device.name}: w={device.w:g} um cannot be drawn in an even number of on-grid parts")
-
-
-def _take(devices, what, match, path):
-    found = [device for device in devices if match(device)]
-    if len(found) != 1:
-        named = ", ".join(device.name for device in found) or "none"
-        raise VtoiError(f"{path}: the layout draws one device as {what}; the schematic has {named}")
-    devices.remove(found[0])
-    return found[0]
-
-
-def _rail(devices, kind, path):
-    bulks = {device.nets["B"] for device in devices if device.kind == kind}
-    if len(bulks) != 1:
-        raise VtoiError(f"{path}: every {kind} body must be on one net, the schematic gives {sorted(bulks)}")
-    return bulks.pop()
-
-
-def _series(devices, start, end, path):
-    """The rppd devices from net `start` to net `end` in series order, each as (device, the net it leads to)."""
-    found, net = [], start
-    while net != end:
-        step = [d for d in devices if d.kind == "rppd" and net in (d.nets["PLUS"], d.nets["MINUS"])]
-        if len(step) != 1:
-            raise VtoiError(f"{path}: the layout draws one rppd chain from {start} to {end}; at {net} it finds "
-                            f"{', '.join(d.name for d in step) or 'none'}")
-        device = step[0]
-        devices.remove(device)
-        net = device.nets["MINUS"] if device.nets["PLUS"] == net else device.nets["PLUS"]
-        found.append((device, net))
-    return found
 
 
 def _chain(devices, start, end, path):
