@@ -189,7 +189,8 @@ def run(folder, name, text):
 
 def reference_current(folder, header):
     """I_ref in A from the bias bench's operating point."""
-    figures = benchlog.read_figures(run(folder, "outbuf_bias", header + without_vdd(BIAS_BENCH.read_text())), ("iref_",))
+    bench = BIAS_BENCH.read_text().replace("$ROOT", str(ROOT))
+    figures = benchlog.read_figures(run(folder, "outbuf_bias", header + without_vdd(bench)), ("iref_",))
     if "iref_ua" not in figures:
         raise BenchLogError("the bias bench printed no iref_ua")
     if not figures["iref_ua"] > 0:

@@ -19,6 +19,7 @@ from benchlog import BenchLogError  # noqa: E402
 
 NETLISTS = ROOT / "build" / "netlist"
 BENCH = ROOT / "build" / "benches" / "vtoi.spice"
+NODESETS = ROOT / "xschem" / "benches"
 PORTS = "VDD VSS VINP VINN IVTOI IOUT"
 INPUTS = (-0.25, 0.0, 0.25)
 # the loop is broken between each end of R_V and the gate of the OTA's input device that senses it
@@ -111,8 +112,7 @@ def control(devices):
         runs = []
         for number, end, _ in LOOPS:
             runs += tian_runs(f"vprb{number}", f"iprb{number}", end.lower(), case_stem(input_v, number))
-        # the devices keep the operating point of the first AC run, so no op of its own is needed; with the bias
-        # each op costs about 0.5 s of gmin stepping
+        # the devices keep the operating point of the first AC run, so no op of its own is needed
         first = next(index for index, line in enumerate(runs) if line.startswith("wrdata")) + 1
         prints = [f"echo operating point at {input_v} V", *(f"print @n.xdut.x{name}.n{model}[vsat]" for name, model in devices.items())]
         lines += [f"alter @vdiff[dc] = {input_v}", *runs[:first], *prints, *runs[first:]]
@@ -125,8 +125,8 @@ def deck(header, vtoi, bias, circuit):
         "* the header's cm, where a row sets one, comes after this default",
         ".param cm=0",
         f".include {header}",
-        "* KLU fails the bias's operating point at most corners",
-        ".option sparse",
+        "* start values of the bias; the V-to-I's own would name its R_V ends, which the probes bring out",
+        f".include {NODESETS / 'bias_nodeset.spice'}",
         bias,
         probed(vtoi),
         circuit,

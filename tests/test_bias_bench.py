@@ -201,6 +201,9 @@ def run_deck(tmp_path, bench_name, resistor="res_typ", sense="8u"):
     models = Path(os.environ["PDK_ROOT"]) / node_charge.KIT / "libs.tech" / "ngspice" / "models"
     libraries = [(name, resistor if name == "cornerRES.lib" else section) for name, section in node_charge.LIBRARIES]
     text = re.sub(r"^\.subckt .*?^\.ends\s*$", "", netlist.read_text(), flags=re.M | re.S | re.I)
+    # the stand-in has none of the bias's inner nets, which the start values name
+    text, count = re.subn(r"(?m)^\.include \$ROOT/xschem/benches/bias_nodeset\.spice$", "", text)
+    assert count == (bench_name != "bias_startup")
     lines = [f"* {bench_name} bench on a stand-in bias", *(f".lib {models / name} {section}" for name, section in libraries)]
     deck = tmp_path / f"{bench_name}.sp"
     deck.write_text("\n".join(lines) + "\n.param vdd=3.3\n" + STAND_IN.format(sense=sense) + text)

@@ -10,7 +10,7 @@ C {gnd.sym} -400 30 0 0 {name=l1 lab=GND}
 C {vsource.sym} -200 0 0 0 {name=vddbias value=0 savecurrent=false}
 C {lab_pin.sym} -200 -30 3 1 {name=p2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 30 1 0 {name=p3 sig_type=std_logic lab=vdd_bias}
-C {bias.sym} 100 0 0 0 {name=xdut}
+C {bias.sym} 100 0 0 0 {name=xbias}
 C {lab_pin.sym} 100 -140 3 1 {name=p4 sig_type=std_logic lab=vdd_bias}
 C {gnd.sym} 100 140 0 0 {name=l2 lab=GND}
 C {lab_pin.sym} 200 -60 0 1 {name=p5 sig_type=std_logic lab=iref}
@@ -55,8 +55,10 @@ C {lab_pin.sym} 1400 270 3 1 {name=p33 sig_type=std_logic lab=rref}
 C {gnd.sym} 1400 330 0 0 {name=l34 lab=GND}
 C {code_shown.sym} -400 500 0 0 {name=bench only_toplevel=false value=".param vdd=3.3
 
-* KLU, which the block's configuration sets for the rings, fails the bias's operating point at most corners
-.option sparse
+* Newton starts from these values and converges without gmin stepping, and the tight reltol keeps it from
+* stopping 0.05 % short of the operating point that stepping reaches
+.include $ROOT/xschem/benches/bias_nodeset.spice
+.option reltol=1e-5
 
 .control
 set num_threads=1
@@ -69,7 +71,7 @@ let idd_ua = i(vddbias)*1e6 - iref_ua - isense_ua - ivtoi_ua - iexc_ua
 print iref_ua isense_ua ivtoi_ua iexc_ua idd_ua
 
 * RS and the reference rppd have the same size, so 1 uA times their ratio is the start-up's leftover current
-let leftover_sb_v = v(xdut.sb)
+let leftover_sb_v = v(xbias.sb)
 let leftover_ref_v = v(rref)
 let leftover_na = 1000*leftover_sb_v/leftover_ref_v
 print leftover_sb_v leftover_ref_v leftover_na

@@ -10,7 +10,7 @@ C {gnd.sym} -400 30 0 0 {name=l1 lab=GND}
 C {vsource.sym} -200 0 0 0 {name=vddbias value=0 savecurrent=false}
 C {lab_pin.sym} -200 -30 3 1 {name=p2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 30 1 0 {name=p3 sig_type=std_logic lab=vdd_bias}
-C {bias.sym} 100 0 0 0 {name=xdut}
+C {bias.sym} 100 0 0 0 {name=xbias}
 C {lab_pin.sym} 100 -140 3 1 {name=p4 sig_type=std_logic lab=vdd_bias}
 C {gnd.sym} 100 140 0 0 {name=l2 lab=GND}
 C {lab_pin.sym} 200 -60 0 1 {name=p5 sig_type=std_logic lab=iref}
@@ -54,10 +54,8 @@ C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=rref w=0.5e-6 l=40e-6 model=rppd body=
 C {lab_pin.sym} 1400 270 3 1 {name=p33 sig_type=std_logic lab=rref}
 C {gnd.sym} 1400 330 0 0 {name=l34 lab=GND}
 C {code_shown.sym} -400 500 0 0 {name=bench only_toplevel=false value=".param vdd=3.3 ramp=1u steady=0
-.ic v(xdut.pa)=\{steady*vdd\} v(xdut.cp)=\{steady*vdd\} v(xdut.pr)=\{steady*vdd\} v(xdut.na)=0 v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.su)=0
+.ic v(xbias.pa)=\{steady*vdd\} v(xbias.cp)=\{steady*vdd\} v(xbias.pr)=\{steady*vdd\} v(xbias.na)=0 v(xbias.ca)=0 v(xbias.cb)=0 v(xbias.su)=0
 
-* KLU, which the block's configuration sets for the rings, fails the bias's operating point at most corners
-.option sparse
 
 .control
 set num_threads=1

@@ -99,21 +99,32 @@ C {sg13g2_pr/rppd.sym} 1750 -450 0 0 {name=rr8 w=0.5e-6 l=26.85e-6 model=rppd bo
 C {lab_pin.sym} 1750 -480 3 1 {name=p66 sig_type=std_logic lab=rv7}
 C {lab_pin.sym} 1750 -420 1 0 {name=p67 sig_type=std_logic lab=vcm}
 C {code_shown.sym} -600 500 0 0 {name=bench only_toplevel=false value=".param vdd=3.3 cm=0
+* the input at the first point of each sweep, for the start values
+.param vid=-0.25
 
-* KLU, which the block's configuration sets for the rings, leaves the operating point of the bias and the V-to-I
-* unconverged or in the transient fallback in some runs, and its transients ran far slower here
-.option sparse
+* Newton starts from these values and converges without gmin stepping, and the tight reltol keeps it from
+* stopping 0.05 % short of the operating point that stepping reaches
+.include $ROOT/xschem/benches/bias_nodeset.spice
+.include $ROOT/xschem/benches/vtoi_nodeset.spice
+.option reltol=1e-5
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one sweep of the input at each common mode; only its first point pays for the extracted bias's operating point.
-* vshift holds cm for the loop bench, which takes this circuit
-dc vdiff -0.25 0.25 0.025 vshift -0.125 0.125 0.125
-let rv = (v(rv_top) - v(vcm))/@irv[dc]
-wrdata vtoi_sweep.txt i(vid) i(viref) rv i(vddvtoi) v(vcm)
+* one sweep of the input at each common mode, each from an operating point that starts at its first point;
+* a common-mode step inside one sweep sent that point back to gmin stepping. vshift holds cm for the loop bench,
+* which takes this circuit
+foreach shift -0.125 0 0.125
+  alterparam cm = $shift
+  reset
+  dc vdiff -0.25 0.25 0.025
+  let rv = (v(rv_top) - v(vcm))/@irv[dc]
+  wrdata vtoi_sweep.txt i(vid) i(viref) rv i(vddvtoi) v(vcm)
+  set appendwrite
+  unset wr_vecnames
+end
 .endc
 "}
 T {V-to-I testbench, differential input swept at a common mode around VDD/2, output into the sense ring's diode} -600 -700 0 0 0.4 0.4 {}

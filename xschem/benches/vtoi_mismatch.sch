@@ -68,11 +68,13 @@ C {lab_pin.sym} 200 -430 3 1 {name=p37 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 200 -370 1 0 {name=p38 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 160 -420 0 0 {name=p39 sig_type=std_logic lab=vdiff}
 C {gnd.sym} 160 -380 0 0 {name=l10 lab=GND}
-C {code_shown.sym} -600 500 0 0 {name=bench only_toplevel=false value=".param vdd=3.3 cm=0
+C {code_shown.sym} -600 500 0 0 {name=bench only_toplevel=false value=".param vdd=3.3 cm=0 vid=0
 
-* KLU, which the block's configuration sets for the rings, leaves the operating point of the bias and the V-to-I
-* unconverged or in the transient fallback in some runs, and its transients ran far slower here
-.option sparse
+* Newton starts from these values and converges without gmin stepping, and the tight reltol keeps it from
+* stopping 0.05 % short of the operating point that stepping reaches
+.include $ROOT/xschem/benches/bias_nodeset.spice
+.include $ROOT/xschem/benches/vtoi_nodeset.spice
+.option reltol=1e-5
 
 .control
 set num_threads=1

@@ -77,9 +77,10 @@ C {code_shown.sym} -600 500 0 0 {name=bench only_toplevel=false value=".param vd
 .ic v(xbias.pa)=0 v(xbias.cp)=0 v(xbias.pr)=0 v(xbias.na)=0 v(xbias.ca)=0 v(xbias.cb)=0 v(xbias.su)=0
 .endif
 
-* KLU, which the block's configuration sets for the rings, leaves the operating point of the bias and the V-to-I
-* unconverged or in the transient fallback in some runs, and its transients ran far slower here
-.option sparse
+* start values for the steady run's operating point at vd0
+.param vid=\{vd0\}
+.include $ROOT/xschem/benches/bias_nodeset.spice
+.include $ROOT/xschem/benches/vtoi_nodeset.spice
 
 .control
 set num_threads=1
