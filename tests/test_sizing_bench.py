@@ -256,13 +256,13 @@ STAND_IN = """\
 vsense ICTL sense 0
 rsense sense VSS 50k
 rbias VDD VBP 50k
-bn1 swing VSS V = v(VDD)/2*(1 - cos(2*pi*{gain}*i(vsense)*time))
+bn1 swing VSS V = v(VDD)/2*(1 - cos(2*pi*({phase})))
 rn1 swing N1 1k
 .ends
 """
 
 
-def run_deck(tmp_path, bench_name, gain):
+def run_deck(tmp_path, bench_name, gain, phase="{gain}*i(vsense)*time"):
     needs("ngspice")
     netlist = ROOT / "build" / "benches" / f"{bench_name}.spice"
     if not netlist.is_file():
@@ -270,7 +270,7 @@ def run_deck(tmp_path, bench_name, gain):
     # the netlist's own ring and stage give way to the stand-in, as signoff puts its cells in their place
     text = re.sub(r"^\.subckt .*?^\.ends\s*$", "", netlist.read_text(), flags=re.M | re.S | re.I)
     deck = tmp_path / f"{bench_name}.sp"
-    deck.write_text(f"* {bench_name} bench on an ideal ring\n.param vdd=3.3\n" + STAND_IN.format(gain=gain) + text)
+    deck.write_text(f"* {bench_name} bench on an ideal ring\n.param vdd=3.3\n" + STAND_IN.format(phase=phase.format(gain=gain)) + text)
     done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
@@ -282,6 +282,26 @@ def test_sizing_deck_counts_ten_periods(tmp_path):
     assert iref * 1e6 == pytest.approx(8.0)
     for point in bench.POINTS:
         assert frequencies[point] == pytest.approx(4e6 * point, rel=1e-4), point
+
+
+# the stand-in starts 2.5 % fast and its error shrinks by 0.4 a period, about as the extracted ring's does;
+# counted from the 2nd rise over 4 periods it reads 0.22 % high, from the 8th below 0.01 %
+def test_sizing_deck_counts_after_the_start_settles(tmp_path):
+    settling = "{gain}*i(vsense)*time + 0.025*1.1*(1 - exp(-{gain}*i(vsense)*time/1.1))"
+    log = run_deck(tmp_path, "sizing", "0.5e12", settling)
+    frequencies, _ = bench.read_frequencies(bench.benchlog.read_figures(log, ("f_", "bench_")))
+    for point in bench.POINTS:
+        assert frequencies[point] == pytest.approx(4e6 * point, rel=1e-4), point
+
+
+# each window is the last period scaled by the currents' ratio; with f = 4 MHz x (point - 0.15) that
+# is 7 % short from 0.6 to 0.5 I_ref (the extracted ring's is below 1 %), and the 12th rise, at 11.25
+# periods, must still come before the stop at 13 x 0.933 = 12.13 periods
+def test_sizing_deck_on_a_ring_off_its_estimate(tmp_path):
+    log = run_deck(tmp_path, "sizing", "0.5e12", "{gain}*(i(vsense) - 1.2e-6)*time")
+    frequencies, _ = bench.read_frequencies(bench.benchlog.read_figures(log, ("f_", "bench_")))
+    for point in bench.POINTS:
+        assert frequencies[point] == pytest.approx(4e6 * (point - 0.15), rel=1e-4), point
 
 
 def test_sizing_deck_on_a_ring_that_stops(tmp_path):
@@ -296,6 +316,14 @@ def test_ring_mismatch_deck(tmp_path):
     assert float(figures["frequency_mhz"]) == pytest.approx(4.0, rel=1e-4)
     # 100 ln(4) = 138.629
     assert float(figures["frequency_ln_pct"]) == pytest.approx(138.629, abs=0.01)
+
+
+# the same start as the sizing case: counted from the 2nd rise the deck read 0.22 % high, from the 6th it
+# reads within 0.03 % (0.4 to the 5th power of 2.5 %, spread over the window)
+def test_ring_mismatch_deck_counts_after_the_start_settles(tmp_path):
+    settling = "{gain}*i(vsense)*time + 0.025*1.1*(1 - exp(-{gain}*i(vsense)*time/1.1))"
+    figures = dict(re.findall(r"^(frequency_\w+) = (\S+)$", run_deck(tmp_path, "ring_mismatch", "0.5e12", settling), re.M))
+    assert float(figures["frequency_mhz"]) == pytest.approx(4.0, rel=3e-4)
 
 
 def test_ring_mismatch_deck_on_a_ring_that_stops(tmp_path):

@@ -35,25 +35,32 @@ print bench_iref_ua
 * points from the fastest down, so each window follows the period just measured
 * the first window follows 2.4 MHz x point, slower than the extracted ring at any corner
 set slowest = 2.4e6
-set skip = 2
+
+* the first period after the kick is up to 2 % short and the error about halves every period,
+* so counting starts at the 8th rise, where it is below 0.01 % at every corner
+set skip = 8
+
+* a window's reading moves with the phase of the time steps, by up to 0.016 % over 4 periods of 250 steps.
+* At 250 steps a period the frequency reads about 0.08 % below its value at 1000.
 set periods = 4
-set steps = 150
-set margin = 0.85
+set steps = 250
 set points = ( 1.5 1.4 1.3 1.2 1.1 1.02 1.01 1.0 0.99 0.98 0.9 0.8 0.7 0.6 0.5 )
 let half = @vsupply[dc]/2
 let last = $skip + $periods
 
-* a first run at the fastest point only measures its period, so that every counted point has the same steps a period
+* a short first run at the fastest point only measures its period, so that every counted point has the same steps a period
 alterparam point = $points[1]
 reset
 let first = 1/($slowest*$points[1])
 let step = first/$steps
-let stop = ($&last + 1)*first
+let stop = 5*first
 tran $&step $&stop 0 $&step
-meas tran window trig v(n1) val=$&half rise=$skip targ v(n1) val=$&half rise=$&last
-let seen = window/$periods/$margin
+meas tran window trig v(n1) val=$&half rise=2 targ v(n1) val=$&half rise=4
+let seen = window/2
 set estimate = \\"$&seen\\"
 set previous = $points[1]
+
+* N1 first rises at once, so the last counted rise comes after about last - 1 periods, two periods before the stop
 set k = 1
 foreach name 1p5 1p4 1p3 1p2 1p1 1p02 1p01 1p0 0p99 0p98 0p9 0p8 0p7 0p6 0p5
   alterparam point = $points[$k]
@@ -65,7 +72,7 @@ foreach name 1p5 1p4 1p3 1p2 1p1 1p02 1p01 1p0 0p99 0p98 0p9 0p8 0p7 0p6 0p5
   meas tran window trig v(n1) val=$&half rise=$skip targ v(n1) val=$&half rise=$&last
   let f_\{$name\}_mhz = $periods/window/1e6
   print f_\{$name\}_mhz
-  let seen = window/$periods/$margin
+  let seen = window/$periods
   set estimate = \\"$&seen\\"
   set previous = $points[$k]
   let next = $k + 1
