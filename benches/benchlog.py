@@ -26,6 +26,17 @@ def read_figures(text, prefixes):
     return figures
 
 
+# when gmin and source stepping both fail, ngspice finds the operating point from a transient of its own and goes on,
+# with no error, from a state that need not be a DC solution
+FALLBACK = "Transient op started"
+
+
+def operating_point(text):
+    """Refuse a log whose operating point came from ngspice's transient fallback."""
+    if FALLBACK in text:
+        raise BenchLogError("an operating point came from ngspice's transient fallback, which need not be a DC solution")
+
+
 def log_path(argv):
     return Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
 

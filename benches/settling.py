@@ -98,8 +98,10 @@ def step_response(times, difference, output):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = benchlog.log_path(argv).parent
+    log = benchlog.log_path(argv)
+    folder = log.parent
     try:
+        benchlog.operating_point(log.read_text())
         try:
             times, reference, output = read_columns(folder / RAMP_FILE, 3)
             bias, vtoi = ramp_times(times, reference, output)

@@ -67,6 +67,7 @@ def main(argv=None):
     try:
         vdd = benchlog.supply()
         text = log.read_text()
+        benchlog.operating_point(text)
         frequencies, iref = read_frequencies(benchlog.read_figures(text, ("f_", "bench_")))
         from badtile import schematic, sizing
 

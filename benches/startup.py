@@ -66,7 +66,9 @@ def main(argv=None):
     log = benchlog.log_path(argv)
     figures = {}
     try:
-        logged = benchlog.read_figures(log.read_text(), ("bench_",))
+        text = log.read_text()
+        benchlog.operating_point(text)
+        logged = benchlog.read_figures(text, ("bench_",))
         if "bench_ramp_us" not in logged:
             raise BenchLogError("the log has no bench_ramp_us")
         starts = {"ramp": logged["bench_ramp_us"] * 1e-6, "zero": 0.0}

@@ -106,6 +106,7 @@ def main(argv=None):
     log = benchlog.log_path(argv)
     try:
         vdd = benchlog.supply()
+        benchlog.operating_point(log.read_text())
         sweeps = read_sweep(log.parent / SWEEP_FILE)
         check_common_modes(sweeps, vdd)
         found = [sweep_figures(sweep) for sweep in sweeps]

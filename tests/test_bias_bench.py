@@ -288,3 +288,11 @@ def test_typical_iref_rises_with_temperature():
     assert "tt, 3.3 v, -40 c" in cold
     assert "tt, 3.3 v, 125 c" in hot
     assert benchlog.read_figures(hot, ("iref",))["iref_ua"] > benchlog.read_figures(cold, ("iref",))["iref_ua"]
+
+
+# a run whose operating point came from ngspice's transient fallback gives no figure
+
+def test_transient_fallback_fails(tmp_path):
+    log = write_run(tmp_path, ramp=waveform(rising(3e-6)), zero=waveform(rising(1e-6, start_s=0.0), stop=6e-6),
+                    log="Note: Transient op started\nNote: Transient op finished successfully\nbench_ramp_us = 1.0\n")
+    refused(run_post(log), "transient fallback")

@@ -355,3 +355,8 @@ def test_node_charge_needs_a_first_stage_on_n1():
 def test_node_charge_without_netlist(tmp_path):
     with pytest.raises(FileNotFoundError):
         node_charge.measure(tmp_path, tmp_path / "ring.spice", tmp_path / "stage.spice", str(tmp_path / "nokit"))
+
+
+def test_transient_fallback_fails(tmp_path):
+    text = log_text({point: 4e6 * point for point in bench.POINTS})
+    refused(run_post(tmp_path, "Note: Transient op started\n" + text), "transient fallback")

@@ -641,3 +641,19 @@ def test_bench_circuit_takes_the_probed_cell():
 def test_bench_circuit_refuses_other_benches(change, message):
     with pytest.raises(BenchLogError, match=message):
         vtoi_loop.bench_circuit(change(BENCH_TEXT))
+
+
+# a run whose operating point came from ngspice's transient fallback gives no figure
+
+def test_sweep_after_transient_fallback_fails(tmp_path):
+    log = write_sweep(tmp_path, INPUTS, [16e-6 * value for value in INPUTS])
+    log.write_text("Note: Transient op started\n")
+    refused(run_sweep(log), "transient fallback")
+
+
+def test_settling_after_transient_fallback_fails(tmp_path):
+    assert settling_run(tmp_path / "clean").returncode == 0
+    folder = tmp_path / "fallback"
+    settling_run(folder)
+    (folder / "run.log").write_text("Note: Transient op started\n")
+    refused(run_script("settling.py", folder / "run.log"), "transient fallback")
