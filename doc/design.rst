@@ -230,7 +230,9 @@ At N1 and typical, a schematic transient that integrates the charge into the MIM
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The ``sizing`` testbench drives the extracted ring with an ideal current at 15 points from 0.5 to 1.5 times 8 uA, each from its own operating point with N1 held low while the point is found. It runs the fastest point once to measure its period, and then runs the points from the fastest down, each with a window of seven periods of the point before, scaled by the current and widened by 15 %, and 127 steps a period. Two periods are skipped and four are counted. Its post script prints the model's worst error at 0.5, 1 and 1.5 I_ref (``frequency_error_pct``) and the largest distance from the least-squares line (``linearity_pct_span``).
+The ``sizing`` testbench drives the extracted ring with an ideal current at 15 points from 0.5 to 1.5 times 8 uA, each from its own operating point with N1 held low while the point is found. It runs the fastest point once to measure its period, and then runs the points from the fastest down, each with a window of 13 periods of the point before, scaled by the current, at 250 steps a period. Counting starts at the 8th rise of N1, and four periods are counted. Its post script prints the model's worst error at 0.5, 1 and 1.5 I_ref (``frequency_error_pct``) and the largest distance from the least-squares line (``linearity_pct_span``).
+
+The ring does not start at its running state. While the operating point is found the stages stand still, and the bias lines ICTL and VBP settle to the static currents. Once the ring runs, ICTL averages about 1.6 mV higher and VBP 1.5 mV lower over the first period, so the first period after the kick runs 1.6 to 1.9 % fast, and the error about halves each period (more slowly at the ss corners). The time step pulls the other way. At typical and I_ref a settled ring reads 3.99965, 4.00481, 4.00742 and 4.00810 MHz at 125, 250, 500 and 1000 steps a period, and gear integration read 0.1 % lower still, while reltol 1e-4 and trtol 1 changed nothing. The earlier bench counted from the 2nd rise at 127 steps a period, so its two errors partly cancelled and it read up to 0.21 % high at typical, 0.39 % at ss_wcs, 0.18 % at ff_bcs and 0.48 % at ss_bcs against a run counted from the 24th rise. Counted from the 8th rise, the 75 points of the five corners lie within 0.0079 % of that run (typical, 1.01 I_ref), with the sign changing from point to point, which is the phase of the time steps and not settling. A start with ICTL 2.4 mV low and VBP 2 mV high cut the first period's error to 0.2 % but still took four to five periods to settle, and the offsets depend on the point and corner, so it was not kept. At typical the bench now reads 1.9575, 4.0047 and 6.0706 MHz at 0.5, 1 and 1.5 I_ref, against 1.957, 4.004 and 6.070 MHz from a second simulation with 12 periods of settling, 12 counted and 200 steps a period (runs in a folder outside the repository, ``signoff sim signoff/ringpair.toml sizing`` on copies of the testbench).
 
 .. list-table:: Extracted ring against the hand model (``signoff run signoff/ringpair.toml``, CI)
    :header-rows: 1
@@ -241,32 +243,32 @@ The ``sizing`` testbench drives the extracted ring with an ideal current at 15 p
      - Model error (%)
      - Linearity (% of span)
    * - typical
-     - 1.956, 4.008, 6.082
+     - 1.958, 4.005, 6.071
      - 1.981, 3.722, 5.265
-     - +1.3, -7.1, -13.4
-     - 0.248
+     - +1.2, -7.1, -13.3
+     - 0.204
    * - ss_wcs
-     - 2.959, 6.050, 9.105
+     - 2.955, 6.031, 9.070
      - 2.697, 4.961, 6.887
-     - -8.8, -18.0, -24.4
+     - -8.7, -17.8, -24.1
      - 0.284
    * - ff_bcs
-     - 1.573, 3.244, 4.945
+     - 1.575, 3.241, 4.937
      - 1.748, 3.309, 4.711
-     - +11.1, +2.0, -4.7
-     - 0.390
+     - +11.0, +2.1, -4.6
+     - 0.355
    * - ss_bcs
-     - 2.869, 5.978, 9.149
+     - 2.865, 5.957, 9.105
      - 2.697, 4.961, 6.887
-     - -6.0, -17.0, -24.7
-     - 0.427
+     - -5.8, -16.7, -24.4
+     - 0.391
    * - ff_wcs
-     - 1.703, 3.425, 5.140
+     - 1.704, 3.426, 5.139
      - 1.748, 3.309, 4.711
-     - +2.7, -3.4, -8.4
-     - 0.103
+     - +2.6, -3.4, -8.3
+     - 0.111
 
-The model's largest error is 24.7 % at ss_bcs and 1.5 I_ref, inside the 30 % of the sizing row. The model has no process or temperature term, and reads low at the slow corners, where the extracted ring is faster than its stage constants predict. The ring linearity row reads 0.427 % of span at ss_bcs against its 0.75 %.
+The model's largest error is 24.4 % at ss_bcs and 1.5 I_ref, inside the 30 % of the sizing row. The model has no process or temperature term, and reads low at the slow corners, where the extracted ring is faster than its stage constants predict. The ring linearity row reads 0.391 % of span at ss_bcs against its 0.75 %. Before the bench counted after the start settled, the same run read 0.427 % and 24.7 % there.
 
 .. list-table:: Residuals from the least-squares line in % of span, extracted ring (same run)
    :header-rows: 1
@@ -288,44 +290,46 @@ The model's largest error is 24.7 % at ss_bcs and 1.5 I_ref, inside the 30 % of 
      - 1.4
      - 1.5
    * - typical
-     - 0.248
-     - 0.078
-     - -0.029
-     - -0.068
-     - -0.070
-     - -0.101
-     - -0.099
-     - -0.096
-     - -0.088
-     - -0.057
-     - -0.029
-     - 0.011
-     - 0.059
-     - 0.122
-     - 0.119
+     - 0.204
+     - 0.066
+     - -0.019
+     - -0.059
+     - -0.083
+     - -0.075
+     - -0.060
+     - -0.066
+     - -0.056
+     - -0.059
+     - -0.043
+     - -0.001
+     - 0.045
+     - 0.088
+     - 0.116
    * - ss_wcs
-     - -0.122
-     - -0.132
-     - -0.094
-     - -0.032
+     - -0.139
+     - -0.128
+     - -0.079
+     - -0.016
      - 0.049
-     - 0.094
-     - 0.097
-     - 0.102
-     - 0.103
+     - 0.085
+     - 0.090
+     - 0.093
+     - 0.095
+     - 0.100
+     - 0.112
      - 0.092
-     - 0.103
-     - 0.087
-     - 0.029
+     - 0.025
      - -0.094
      - -0.284
 
-The ring is convex at typical and at the fast and ss_bcs corners, and slightly concave at ss_wcs, where the resistor's lag is largest against the edge. With the skipped and counted periods doubled, ring linearity at ss_wcs read 0.288 % of span, and with half the time step 0.276 %, against 0.284 % as built (``signoff sim`` on copies of the testbench with ``skip``, ``periods`` and ``steps`` changed, outside CI). The measurement moves the row by 0.008 % of span at most.
+The ring is convex at typical and at the fast and ss_bcs corners, and slightly concave at ss_wcs, where the resistor's lag is largest against the edge. Counted from the 24th rise instead of the 8th, ring linearity moves by 0.0033 % of span at most over the five corners.
 
 Mismatch
 ~~~~~~~~
 
-The ``ring_mismatch`` testbench runs the extracted ring at 8 uA with the kit's mismatch models and prints 100 ln(f / 1 MHz), whose sigma over the samples is the sigma of f in % of its mean. Over the 20 fixed-seed samples of the ring sigma row it reads 0.273 % against 0.32 % (``signoff run signoff/ringpair.toml``, CI). On the schematic the same 20 samples gave 100 sigma(f) / mean(f) of 0.3119 % and a sigma of 100 ln(f) of 0.3117 %, with the earlier, smaller bias.
+The ``ring_mismatch`` testbench runs the extracted ring at 8 uA with the kit's mismatch models and prints 100 ln(f / 1 MHz), whose sigma over the samples is the sigma of f in % of its mean. It counts four periods from the 6th rise of N1 at about 250 steps a period. Over the 20 fixed-seed samples of the ring sigma row it reads 0.270 % against 0.32 % (``signoff run signoff/ringpair.toml``, CI).
+
+The figure depends on the time step more than on settling. A reference run of the same 20 samples, counted over eight periods from the 8th rise at about 450 steps a period, read 0.2713 %. The earlier bench counted from the 2nd rise at about 112 steps a period and read 0.2733 %, close only by chance. Counted from the 8th or 16th rise at the same 112 steps it read 0.3186 % and 0.3249 %, because each sample's reading moved with the phase of the time steps by 0.06 % rms against the reference. At 250 steps from the 6th rise that scatter is 0.005 % rms, and the sigma reads 0.2700 % (runs of the row's decks in a folder outside the repository). On the schematic the same 20 samples gave 100 sigma(f) / mean(f) of 0.3119 % and a sigma of 100 ln(f) of 0.3117 %, with the earlier, smaller bias.
 
 Which devices set the sigma was run on the schematic at typical with mismatch switched on for one group at a time (``mm_ok`` on each instance, 40 fixed-seed samples a group, outside the repository). The nmos diode counts in full because it sets both edge currents, and the bias devices were made 2.25 times larger (same W/L) after the first run read 0.327 % for all devices over 20 samples.
 
@@ -436,7 +440,7 @@ The extracted ring runs from 3.18 MHz (ff_wcs, 3.6 V, 125 C) to 6.24 MHz (ss_bcs
 Simulation time
 ~~~~~~~~~~~~~~~
 
-The extracted ring holds 117 MOS, 25 rppd parts, 1,351 wire resistors and 1,316 capacitors. With ngspice's default solver most of the time went into factoring the matrix (17.4 s of 22.2 s for 3 us), so the block's configuration sets KLU, which read the same period to seven digits six times faster. One ``sizing`` run takes 70 to 73 s of one thread for 24 to 44 us of simulated time, 1.6 to 2.9 s a simulated microsecond including the operating points and resets of its 16 transients. ``signoff run signoff/ringpair.toml`` took 91 s on 8 cores and 8.1 minutes of user time, faults included.
+The extracted ring holds 117 MOS, 25 rppd parts, 1,351 wire resistors and 1,316 capacitors. With ngspice's default solver most of the time went into factoring the matrix (17.4 s of 22.2 s for 3 us), so the block's configuration sets KLU, which read the same period to seven digits six times faster. A ring alone runs at about 2 s of one thread a simulated microsecond at 250 steps a period. The seconds of every bench are in Simulation-time budget below.
 
 Bias
 ----
@@ -534,7 +538,7 @@ A hand calculation at typical gives I_P = n U_T ln 8 / R_P and I_C = V_GS / R_C,
 Testbenches and extracted figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias testbenches load IREF and ISENSE each with an nmos diode of the ring's size (108u/18u in 12 fingers), IVTOI with a 20u/10u diode and IEXC with an rppd of 0.5u x 100u, and feed the bias through its own source. ``bias`` runs the operating point with ngspice's default solver (KLU, which the configuration sets for the rings, left the bias's operating point unconverged at most corners) and prints each output, the bias's own supply current without its outputs, and the start-up's leftover current, read as the voltage on RS against a 0.5u x 40u rppd outside the cell that carries 1 uA, so that the figure does not depend on the corner's sheet resistance. ``bias_startup`` ramps VDD from 0 in 1 us and runs for 6 us, then runs 5 us from the zero state at a steady supply, with PA, CP and PR held at VDD and NA, CA, CB and SU at 0 V while the operating point is found (PR must be held too, because at -40 C it has no DC path with both loops off). Its post script ``benches/startup.py`` prints the time at which I(IREF) enters and stays within 5 % of its final value, and gives no figure for a run that is not settled for 2 us before the end of its window or ends below 1 uA. ``bias_mismatch`` prints the sense output against the reference output with the kit's mismatch.
+The bias testbenches load IREF and ISENSE each with an nmos diode of the ring's size (108u/18u in 12 fingers), IVTOI with a 20u/10u diode and IEXC with an rppd of 0.5u x 100u, and feed the bias through its own source. ``bias`` runs the operating point from the start values of Operating point below and prints each output, the bias's own supply current without its outputs, and the start-up's leftover current, read as the voltage on RS against a 0.5u x 40u rppd outside the cell that carries 1 uA, so that the figure does not depend on the corner's sheet resistance. ``bias_startup`` ramps VDD from 0 in 1 us and runs for 6 us, then runs 5 us from the zero state at a steady supply, with PA, CP and PR held at VDD and NA, CA, CB and SU at 0 V while the operating point is found (PR must be held too, because at -40 C it has no DC path with both loops off). Its post script ``benches/startup.py`` prints the time at which I(IREF) enters and stays within 5 % of its final value, and gives no figure for a run that is not settled for 2 us before the end of its window or ends below 1 uA. ``bias_mismatch`` prints the sense output against the reference output with the kit's mismatch.
 
 .. list-table:: Bias rows on the extracted cell (``signoff run signoff/ringpair.toml``, CI)
    :header-rows: 1
@@ -592,7 +596,7 @@ The window of the reference current keeps the ring inside 2 to 10 MHz with 10 % 
 
 At typical and 3.3 V the extracted bias gives 7.54, 7.86 and 8.23 uA at -40, 27 and 125 C, 3.97 uA to each of IVTOI and IEXC, and draws 12.3 uA itself. Applied to the extracted ring's frequency at a fixed current, the reference ring would run 3.888, 3.938 and 3.921 MHz, a drift of 1.28 %. Over the five corners, 2.7 to 3.6 V and -40 to 125 C the same product predicts 2.88 MHz (ff_wcs, -40 C, 3.6 V) to 6.52 MHz (ss_bcs, 27 C, 2.7 V). Both are predictions from two cells simulated apart; the reference frequency row needs the block.
 
-``signoff run signoff/ringpair.toml`` with the bias took 151 s on 8 cores and 17.4 minutes of user time, faults included, against 8.1 minutes for the ring and stage alone, so the bias's share is about 9 core-minutes, most of it the 45 operating points and the 20 start-up runs.
+The bias's benches take about 1.3 core-minutes of the run (Simulation-time budget).
 
 V-to-I
 ------
@@ -686,9 +690,9 @@ R_V stands on the axis between the pairs in its eight parts with a dummy at each
 Testbenches
 ~~~~~~~~~~~
 
-The V-to-I testbenches place the bias and the V-to-I by their symbols with the block's loads. IREF and ISENSE each drive an nmos diode of the ring's size (108u/18u in 12 fingers), IOUT joins ISENSE at the sense ring's diode through a 0 V source that measures Id, and IEXC drives an rppd of 0.5u x 100u. The V-to-I has a supply source of its own. VINP and VINN are VDD/2 + cm + Vid/2 and VDD/2 + cm - Vid/2. Every deck uses ngspice's sparse solver. KLU, which the configuration sets for the rings, ran the operating point in about a fifth of the time, but in some runs it failed gmin and source stepping and fell back to a transient operating point of about 300 s, once with the bias in the wrong state (I_ref 5.52 uA against 6.65 uA), and its start-up transients ran slower than the sparse solver's.
+The V-to-I testbenches place the bias and the V-to-I by their symbols with the block's loads. IREF and ISENSE each drive an nmos diode of the ring's size (108u/18u in 12 fingers), IOUT joins ISENSE at the sense ring's diode through a 0 V source that measures Id, and IEXC drives an rppd of 0.5u x 100u. The V-to-I has a supply source of its own. VINP and VINN are VDD/2 + cm + Vid/2 and VDD/2 + cm - Vid/2. The operating points start from the values of Operating point below.
 
-``vtoi`` sweeps Vid from -250 to 250 mV in 21 points at cm of -125, 0 and 125 mV in one DC sweep, so that only its first point pays for the operating point. It writes Id, I_ref, the V-to-I's supply current and R_V at each point, R_V read from a replica of its eight rppd outside the cell that carries 2 uA above the common mode. The post script ``benches/vtoi.py`` splits the sweep at each common mode, checks the three common modes against VDD/2, and prints for each I_ref, |Id| at Vid = 0, the largest supply current, R_V, the slope of the least-squares line, its error against 2 / R_V, the largest distance from the line in % of the span of Id, and the lesser of |Id| at the two ends against I_ref. A sweep of fewer than 21 points, one that does not end at -250 and 250 mV or has no point at 0 V, and a missing common mode give no figure. ``vtoi_mismatch`` prints Id at Vid = 0 with the kit's mismatch.
+``vtoi`` sweeps Vid from -250 to 250 mV in 21 points, once at each cm of -125, 0 and 125 mV, each sweep from an operating point found at its first point. It writes Id, I_ref, the V-to-I's supply current and R_V at each point, R_V read from a replica of its eight rppd outside the cell that carries 2 uA above the common mode. The post script ``benches/vtoi.py`` splits the sweep at each common mode, checks the three common modes against VDD/2, and prints for each I_ref, |Id| at Vid = 0, the largest supply current, R_V, the slope of the least-squares line, its error against 2 / R_V, the largest distance from the line in % of the span of Id, and the lesser of |Id| at the two ends against I_ref. A sweep of fewer than 21 points, one that does not end at -250 and 250 mV or has no point at 0 V, and a missing common mode give no figure. ``vtoi_mismatch`` prints Id at Vid = 0 with the kit's mismatch.
 
 ``vtoi_startup`` ramps VDD from 0 in 1 us with Vid at -250 mV and the inputs following the supply. The bias is held in its zero state while the operating point is found, as in ``bias_startup``, and the run lasts 8 us. Its steps are 10 ns at most, because with 20 ns ngspice stopped on the bias's NA at ss_wcs and ff_wcs, 3.6 V, with gear integration as well. The deck then steps Vid from -250 to 250 mV in 10 ns, 1.5 us into a run at a steady supply that starts from the true operating point. The post script ``benches/settling.py`` prints how long Id takes to settle within 5 % of full scale after I(IREF) has settled within 5 % of its final value (0 where Id settles first, with both times printed), the step's overshoot in % of the step, and its settling time within 1 %. A waveform that has not stayed in its band for the last 1 us of its window gives no figure.
 
@@ -810,7 +814,7 @@ The common mode moves every sweep figure by less than 1 % of its limit, and the 
 
 Every device's bias at Vid = 0 follows I_ref, so the supply current is about 1.9 uA per uA of I_ref, 17.6 uA at the highest I_ref of the corners. The plan's table gives 16 uA at typical and 19 uA at its worst crossing for the tails, pass branches and copies, and 4 to 5 uA for the bias diode, which this cell takes from IVTOI and the bias counts.
 
-The V-to-I's rows took 38 core-minutes of the run (566 s for ``vtoi``, 526 s for ``vtoi_mismatch``, 1041 s for ``vtoi_startup`` and 150 s for ``vtoi_loop``, single-thread runs on 8 cores), against the 10 core-minutes that its issue allowed. Each operating point of the extracted V-to-I with the extracted bias costs about 26 s with the sparse solver, against about 6 s with the schematic V-to-I, and no solver setting tried was both faster and reliable (KLU with or without nodesets and rshunt, gmin stepping options, and C-only extraction of the V-to-I, which was slower). The whole ``signoff run signoff/ringpair.toml`` took 473 s on 8 cores and 54.6 minutes of user time.
+The V-to-I's benches take about 6.7 core-minutes of the run, against 38 before the operating points got their start values (Simulation-time budget).
 
 Output buffer
 -------------
@@ -860,3 +864,159 @@ The buffer is drawn by ``blocks/ringpair/outbuf.py`` from its xschem netlist, wi
 ``outbuf`` is a command bench. Its script ``benches/outbuf.py`` reads the corner's reference current from the operating point of the ``bias`` testbench on the bias's schematic netlist, because the extracted bias in the transient made each run take 6.6 minutes (the schematic value reads 1.5 % above the extracted bias at typical). It then runs ``xschem/benches/outbuf.sch`` on the extracted buffer into an ideal 100 fF, biased from the ring's diodes at 1.5 I_ref with a 15 MHz trapezoid of 50 % duty that has the extracted ring's fastest node edges (16.5 and 14.6 ns, ss_bcs, 2.7 V), and at 0.5 I_ref with its slowest edges (60.6 and 62.1 ns at 2.45 MHz, ss_wcs). It prints the duty cycle, the worse of the low and high levels as ``reach_frac``, the supply current at 15 MHz and at the slow edges, the output edges and the input charge. The helper's run of the rows (``signoff sim``, five corners, 2.7 and 3.6 V) read a duty cycle of 49.09 to 50.01 % and levels within 0.0001 of each rail.
 
 At the slowest ring edge (ss_wcs, 2.7 V, 0.5 I_ref) one buffer draws 0.90 uA, of which the 100 fF load takes 0.66 uA. At 15 MHz one buffer draws 4.72 to 7.80 uA (ff_wcs, 3.6 V). The load alone takes 100 fF VDD f, so two buffers at 15 MHz and 3.6 V need 10.8 uA before their own current, above the plan's 10 uA for both, and 15.6 uA as drawn. The ring node itself is high for 51.9 to 52.3 % of a period at VDD/2, and with the ring driving the schematic buffer the output is high for 51.4 to 53.1 % (outside the repository), so the row's 50 % input is kinder than the ring.
+
+Operating point
+---------------
+
+The bias's start-up chain is 32 long pmos devices in series, most of them in weak inversion, and Newton cannot find their node voltages from zero. Without help every operating point of the extracted bias took about 1,400 iterations of gmin stepping (6 s alone, 26 s with the extracted V-to-I). The bias and V-to-I testbenches therefore include ``xschem/benches/bias_nodeset.spice`` and ``xschem/benches/vtoi_nodeset.spice``, which set a start value on every loop node and chain node. The values were read from the extracted cells' own operating points, the loop nodes as offsets from VDD or VDD/2, the chain nodes as fractions of VDD, and NA, CB and the V-to-I's nodes at the middle of their spread over the corners. The V-to-I's values follow the parameters ``vid`` and ``cm`` of the testbench, so each sweep starts from values at its own first point. With them Newton converges in 15 to 40 iterations at every corner, supply and temperature of the rows (45 bias runs, 15 V-to-I sweeps, 20 mismatch samples). A stale value costs time, because ngspice falls back to gmin stepping, and a value on a net that no longer exists stops the run with an error, which ``tests/test_nodesets.py`` checks against the schematic netlists first.
+
+Newton stops as soon as it meets reltol, and from the start values that left I_ref up to 0.06 % short of the solution that gmin stepping reaches (ss_wcs, 125 C, 2.7 V). The testbenches that measure an operating point set reltol to 1e-5, which costs two iterations and gives the stepped solution to 6 digits.
+
+KLU at its default pivrel of 1e-3 failed the extracted bias's operating point at ss_wcs and -40 C, and stalled the V-to-I's start-up transient below 0.1 ns a step. At pivrel 1e-2 it ran, but one extraction of the same layout needed 2,552 time points where another needed 617, because Magic numbers the nets differently from run to run. At pivrel 0.1 both took 617 points with waveforms within 1 pA of the sparse solver's, in 7 s against 26 s, so the block's configuration sets ``klu pivrel=0.1`` for every run. The extracted ring reads the same frequency to seven digits with it.
+
+When gmin stepping and source stepping both fail, ngspice finds the operating point from a transient of its own and goes on without an error, from a state that need not be a DC solution. Seen at ss_wcs, -40 C, 2.7 V with gmin forced to 1e-9: I_ref 5.76 uA and ISENSE 6.02 uA from one copy mirror, and in another run the zero state. The post scripts of ``sizing``, ``bias_startup``, ``vtoi`` and ``vtoi_startup`` refuse a log that shows this fallback. The decks without a post script (``bias``, ``bias_mismatch``, ``vtoi_mismatch``, ``ring_mismatch``) do not check it, and a zero state there would show only through their rows' limits.
+
+Simulation-time budget
+----------------------
+
+CI must end within 60 minutes on two cores, so the whole of ``.ci/run`` is held to 100 core-minutes. The tables give one thread's seconds for each run, read from the run folders of ``signoff run signoff/ringpair.toml`` on 8 cores with 8 runs at once, before (at the state of the block's configuration after the V-to-I) and after the operating points got their start values and the ring benches their settling.
+
+.. list-table:: Cell benches of ``signoff/ringpair.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before, s a run
+     - Before, s
+     - After, s a run
+     - After, s
+   * - bias
+     - 45
+     - 6.0
+     - 268
+     - 0.5
+     - 21
+   * - bias_mismatch
+     - 20
+     - 5.6
+     - 112
+     - 0.4
+     - 8
+   * - bias_startup
+     - 20
+     - 8.1
+     - 161
+     - 2.3
+     - 47
+   * - vtoi
+     - 15
+     - 43.7
+     - 655
+     - 3.0
+     - 45
+   * - vtoi_mismatch
+     - 20
+     - 26.8
+     - 536
+     - 0.7
+     - 14
+   * - vtoi_startup
+     - 10
+     - 103.3
+     - 1033
+     - 19.4
+     - 194
+   * - vtoi_loop
+     - 20
+     - 10.9
+     - 219
+     - 7.4
+     - 147
+   * - outbuf
+     - 10
+     - 9.7
+     - 97
+     - 6.0
+     - 60
+   * - sizing
+     - 5
+     - 119.4
+     - 597
+     - 236.2
+     - 1181
+   * - ring_mismatch
+     - 20
+     - 7.8
+     - 157
+     - 17.2
+     - 344
+   * - total
+     - 185
+     -
+     - 3835
+     -
+     - 2061
+
+The whole ``signoff run signoff/ringpair.toml`` took 64.6 core-minutes before and 34.6 after (4 min 40 s on 8 cores), DRC, LVS, extraction and faults included. ``signoff run signoff/primitives.toml`` takes 3.8 core-minutes and pytest about one. The sizing and ring mismatch benches cost more than before, because they now count after the start settles at 250 steps a period (Ring, Extracted figures and Mismatch). Every figure of the bias and V-to-I rows is the same within its printed digits, except ``vtoi_gain`` and ``vtoi_linearity``, which moved by 0.0019 % and 0.0015 % of span at most.
+
+The block is not drawn yet, so its benches are estimated from a deck of the extracted bias, V-to-I, two rings and two buffers wired as the block, with 100 fF on each output, and from the same deck on the schematic netlists (typical, a kicked start, a 3 us transient, one thread; the seconds moved by up to 30 % from run to run with the machine's load).
+
+.. list-table:: One run of the pair, typical
+   :header-rows: 1
+
+   * - Netlists
+     - Operating point (s)
+     - 1 ns steps, about 260 a period (s a simulated us)
+     - 2 ns steps, about 130 a period (s a simulated us)
+   * - extracted cells, stacked
+     - 1.4 to 1.6
+     - 16 to 22
+     - 10 to 16
+   * - schematic pair
+     - 0.4 to 0.5
+     - 2.1 to 2.3
+     - 1.4 to 1.6
+
+At 1 ns the stacked deck read the ratio of the two rings within 0.001 % of a run at 0.5 ns, and at 2 ns 0.055 % away. Over an 8 us run at 1 ns, four periods counted from the 2nd rise read a ratio of 1.000298, from the 4th 1.000256, and from the 6th to the 24th between 1.000188 and 1.000294, which is the phase of the time steps, so the pair settles within 4 periods. Three things make the extracted pair slow. The extraction splits every finger of a device into an instance of its own, the rails are networks of about 3,000 resistors, and Newton takes about four iterations a time point. Joining each rail's pieces into one node ran 1.5 times faster and moved the period by 0.06 %, and C-only extraction ran twice as fast but moved the period by 2.3 %. Looser abstol and vntol and ngspice's bypass did not help.
+
+.. list-table:: Estimate of the block's benches, extracted, at 20 s a simulated us (250 steps a period) and 1.6 s an operating point
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated us a run
+     - Core-minutes
+   * - freq (ref_frequency and ratio_equal_current)
+     - 45
+     - 2.0 (4 periods from the 4th rise)
+     - 31
+   * - mismatch
+     - 40
+     - 2.0
+     - 28
+   * - linearity
+     - 75
+     - 2.4
+     - 62
+   * - supply
+     - 5
+     - 2.0
+     - 4
+   * - startup, at 130 steps a period
+     - 20
+     - 10
+     - 44
+   * - model, drift and jitter
+     - 18
+     - 2.0 to 25
+     - 22
+   * - faults sense_mirror_5pct and stage_short_startup, each rerunning its row
+     - 65
+     -
+     - 75
+   * - total
+     - 268
+     -
+     - 266
+
+The same benches on the schematic pair take about 30 core-minutes. With the cells' 40 core-minutes the extracted block would need about 300 core-minutes, three times the budget, so the block's rows cannot all be run on its extracted netlist in CI as they stand. The levers measured so far are a netlist of the project's own with each rail joined into one node (1.5 times) and 130 steps a period where a row allows a 0.05 % error of the ratio (1.5 times). Neither closes the gap, which the block's layout issue must close before its rows leave the schematic.

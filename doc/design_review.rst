@@ -44,7 +44,7 @@ Findings on the plan
      - At 4.3 s per simulated microsecond the plan's benches need 76 to 110 core-minutes, and CI does not close.
      - blocker
      - One short form for every frequency bench, measured on the extracted block before the benches are finished.
-     - doc/design.rst (Simulation time) gives 1.6 to 2.9 s of one ngspice thread per simulated microsecond on the extracted ring with KLU, and 8.1 core-minutes for ``signoff run signoff/ringpair.toml`` with the ring's benches and faults, 17.4 with the bias added and 54.6 with the V-to-I, whose rows take 38 core-minutes because each operating point of its extracted netlist costs about 26 s with the sparse solver. The whole block is not built yet (``unbuilt:block:ringpair_layout``).
+     - doc/design.rst (Simulation-time budget) gives the seconds of every cell bench, 34.6 core-minutes for ``signoff run signoff/ringpair.toml`` with the cells' benches and faults, and an estimate of the block's benches from a deck of the extracted cells stacked as the block, which does not close (case T3 below). The whole block is not built yet (``unbuilt:block:ringpair_layout``).
    * - D7
      - At 0.4 V of overdrive on each starving device the stage needs 2.81 V at tt and 2.97 V at ss_bcs, so at 2.7 V the inverter devices set the current.
      - major
@@ -237,3 +237,33 @@ Within the plan's knobs the ring met its linearity share only at about 2.5 MHz (
      - The bias's temperature weights in doc/design.rst predict 1.28 % of drift from the extracted bias and ring, simulated apart. The drift bench is not built yet (``unbuilt:bench:drift``).
 
 Not reached by the reviewers, and left to a run each once the block exists: V-to-I headroom at 2.7 V, ss, -40 C (now the own row ``vtoi_saturation_margin`` at ss_wcs, 119 mV at worst there); V-to-I clipping at 250 mV within its current budget (now ``vtoi_reach`` and ``vtoi_linearity``); output-buffer crowbar current at slow ring edges; start-up with the bias decoupling caps in place; rppd voltage nonlinearity; and the equal-current ratio against supply through channel-length modulation of the V-to-I output.
+
+Repairs before the block's benches
+----------------------------------
+
+Before the block's benches were written, the cells' benches were measured for run time and for what their figures rest on. The cases below were found that way, and each was mended with the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every operating point of the extracted bias took about 1,400 Newton iterations of gmin stepping (26 s with the extracted V-to-I), because Newton cannot find the 32 series devices of the start-up chain from zero. The V-to-I's benches took 38 core-minutes of a CI that has 100 for everything, before the block's 185 runs. Where every method fails, ngspice takes its operating point from a transient and goes on without an error, and at ss_wcs, -40 C it read I_ref and ISENSE 5 % apart, or the zero state.
+     - blocker
+     - Start values on every loop and chain node of the bias and V-to-I, reltol 1e-5 where a bench measures an operating point, and KLU at pivrel 0.1 for every run. The post scripts refuse a log that shows the transient fallback.
+     - ``tests/test_nodesets.py`` (every start value names a net of the schematic), the fallback cases in ``tests/test_bias_bench.py``, ``tests/test_sizing_bench.py`` and ``tests/test_vtoi_bench.py``, and ``signoff run signoff/ringpair.toml``, where the bias and V-to-I rows read as before within their printed digits in 9 core-minutes instead of 51, buffer included (doc/design.rst, Operating point and Simulation-time budget). The decks without a post script do not check the fallback.
+   * - T2
+     - The ``sizing`` bench counted the ring from the 2nd rise after the kick, while its bias lines still settled and the first periods ran up to 2 % fast, at 127 steps a period, which read about 0.15 % low. The errors partly cancelled, and a second simulation read 0.1 % lower at I_ref and 0.2 % at 1.5 I_ref. ``ring_mismatch`` counted the same way at 112 steps a period, where each sample's reading moved with the phase of the time steps by 0.06 % rms, so the ring sigma row read 0.319 % or 0.273 % of its 0.32 % limit depending on where counting started.
+     - major
+     - ``sizing`` counts four periods from the 8th rise at 250 steps a period, ``ring_mismatch`` four from the 6th at 250 steps.
+     - The settling run in doc/design.rst (Ring, Extracted figures): counted from the 24th rise the 75 points of the five corners move by 0.0079 % at most. The reference run of 20 samples at 450 steps (Ring, Mismatch). The stand-in rings that start fast in ``tests/test_sizing_bench.py``, on which the earlier decks read 0.22 % high. The block's ``freq``, ``mismatch`` and ``linearity`` benches must show their own settling once, to 0.01 % of the ratio, when they are written (``ringpair:spec:ratio_equal_current``).
+   * - T3
+     - On a deck of the extracted cells stacked as the block, one thread runs 16 to 22 s a simulated microsecond at 250 steps a period, against the plan's 4.3 s. The block's rows at their corners, supplies and samples, with the two faults that rerun a row, come to about 266 core-minutes, and CI to about 300, three times its budget.
+     - blocker
+     - None yet. Joining the rails in a netlist of the project's own (1.5 times) and 130 steps a period where a row allows 0.05 % of the ratio (1.5 times) were measured and do not close it. The rows are held to the schematic pair until the block's layout issue closes the gap, at about 30 core-minutes.
+     - doc/design.rst (Simulation-time budget). ``unbuilt:block:ringpair_layout`` stays open until the block's rows run on its extracted netlist within the budget.
