@@ -957,7 +957,7 @@ CI must end within 60 minutes on two cores, so the whole of ``.ci/run`` is held 
      -
      - 2061
 
-The whole ``signoff run signoff/ringpair.toml`` took 64.6 core-minutes before and 34.6 after (4 min 40 s on 8 cores), DRC, LVS, extraction and faults included. ``signoff run signoff/primitives.toml`` takes 3.8 core-minutes and pytest about one. The sizing and ring mismatch benches cost more than before, because they now count after the start settles at 250 steps a period (Ring, Extracted figures and Mismatch). Every figure of the bias and V-to-I rows is the same within its printed digits, except ``vtoi_gain`` and ``vtoi_linearity``, which moved by 0.0019 % and 0.0015 % of span at most.
+The whole ``signoff run signoff/ringpair.toml`` took 64.6 core-minutes before and 34.6 after (4 min 40 s on 8 cores), DRC, LVS, extraction and faults included. ``signoff run signoff/primitives.toml`` takes 3.8 core-minutes and pytest about one. On a clean clone limited to two cores (``taskset -c 0,1``) the whole ``.ci/run`` took 19 min 46 s and 36.8 core-minutes. The sizing and ring mismatch benches cost more than before, because they now count after the start settles at 250 steps a period (Ring, Extracted figures and Mismatch). Every figure of the bias and V-to-I rows is the same within its printed digits, except ``vtoi_gain`` and ``vtoi_linearity``, which moved by 0.0019 % and 0.0015 % of span at most.
 
 The block is not drawn yet, so its benches are estimated from a deck of the extracted bias, V-to-I, two rings and two buffers wired as the block, with 100 fF on each output, and from the same deck on the schematic netlists (typical, a kicked start, a 3 us transient, one thread; the seconds moved by up to 30 % from run to run with the machine's load).
 
