@@ -2,9 +2,12 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
+# a line of ngspice's output that voids a run
+FAILED = re.compile(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted|no such vector|unable to open")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
@@ -57,3 +60,24 @@ def supply():
 def fail(bench, error):
     print(f"{bench}: {error}", file=sys.stderr)
     return 1
+
+
+def without_vdd(text):
+    """Deck text without its own value of vdd, which the corner's header sets; other parameters on the line stay."""
+    def drop(match):
+        rest = re.sub(r"(?i)(^|\s)vdd\s*=\s*\S+", "", match.group(1)).strip()
+        return f".param {rest}\n" if rest else ""
+    return re.sub(r"(?mi)^\.param\b(.*)$\n?", drop, text)
+
+
+def run_deck(folder, name, text, timeout=900):
+    """Write text as folder/name.sp, run ngspice on it there, keep its output in name.log and return stdout."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=timeout)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        raise BenchLogError(f"ngspice failed on {path.name} (exit {done.returncode}); see {log}")
+    return done.stdout

@@ -24,7 +24,6 @@ BIAS_BENCH = ROOT / "build" / "benches" / "bias.spice"
 PORTS = "VDD VSS IN VBP VBN OUT"
 COLUMNS = ("time", "v(in)", "v(out)", "i(vddbuf)", "i(vin)")
 RUNS = ("outbuf_fast.txt", "outbuf_slow.txt")
-FAILED = re.compile(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted|no such vector|unable to open")
 # the buffer and its bias lines start from the operating point, so three input periods settle it
 SETTLE_PERIODS = 3
 LEAST_PERIODS = 4
@@ -170,27 +169,10 @@ def report(fast, slow):
     return "\n".join(lines)
 
 
-def without_vdd(text):
-    """Bench text without its own .param vdd line, which the header sets for the run."""
-    return re.sub(r"(?mi)^\.param vdd=\S+\s*$\n?", "", text)
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=900)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
-        raise BenchLogError(f"ngspice failed on {path.name} (exit {done.returncode}); see {log}")
-    return done.stdout
-
-
 def reference_current(folder, header):
     """I_ref in A from the bias bench's operating point."""
     bench = BIAS_BENCH.read_text().replace("$ROOT", str(ROOT))
-    figures = benchlog.read_figures(run(folder, "outbuf_bias", header + without_vdd(bench)), ("iref_",))
+    figures = benchlog.read_figures(benchlog.run_deck(folder, "outbuf_bias", header + benchlog.without_vdd(bench)), ("iref_",))
     if "iref_ua" not in figures:
         raise BenchLogError("the bias bench printed no iref_ua")
     if not figures["iref_ua"] > 0:
@@ -205,7 +187,7 @@ def buffer_deck(header, cells, bench, iref):
     own = re.compile(r"(?mis)^\.subckt outbuf\b.*?^\.ends\b[^\n]*\n?")
     if len(own.findall(bench)) != 1:
         raise BenchLogError(f"{BENCH} holds no .subckt outbuf of its own to replace")
-    text, count = re.subn(r"(?mi)^(\.param\b.*\biref=)\S+", rf"\g<1>{iref:.6g}", without_vdd(own.sub("", bench)))
+    text, count = re.subn(r"(?mi)^(\.param\b.*\biref=)\S+", rf"\g<1>{iref:.6g}", benchlog.without_vdd(own.sub("", bench)))
     if count != 1:
         raise BenchLogError(f"{BENCH} sets iref on {count} .param lines, not one")
     return header + cells + text
@@ -223,7 +205,7 @@ def main(argv=None):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder.mkdir(parents=True, exist_ok=True)
         iref = reference_current(folder, header)
-        run(folder, "outbuf_run", buffer_deck(header, cells, BENCH.read_text(), iref))
+        benchlog.run_deck(folder, "outbuf_run", buffer_deck(header, cells, BENCH.read_text(), iref))
         fast, slow = (measure(read_waveform(folder / name), vdd) for name in RUNS)
     except (OSError, ValueError, BenchLogError, subprocess.TimeoutExpired) as error:
         return benchlog.fail("outbuf", error)

@@ -26,7 +26,6 @@ INPUTS = (-0.25, 0.0, 0.25)
 LOOPS = ((1, "RA", "MI1B"), (2, "RB", "MI2B"))
 SKIPPED = ("MCM",)
 SWEEP = "dec 20 10 1e9"
-FAILED = re.compile(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted|no such vector|unable to open")
 
 
 def subcircuit(text, name):
@@ -232,13 +231,7 @@ def measure(folder):
     bias = subcircuit((NETLISTS / "bias.spice").read_text(), "bias")
     devices = transistors(vtoi)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "vtoi_loop.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], vtoi, bias, bench_circuit(BENCH.read_text())))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = folder / "vtoi_loop.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
-        raise BenchLogError(f"ngspice failed (exit {done.returncode}); see {log}")
+    printed = benchlog.run_deck(folder, "vtoi_loop", deck(os.environ["SIGNOFF_HEADER"], vtoi, bias, bench_circuit(BENCH.read_text())), 600)
     cases = []
     for input_v in INPUTS:
         for number, end, device in LOOPS:
@@ -249,7 +242,7 @@ def measure(folder):
             except BenchLogError as error:
                 raise BenchLogError(f"loop {number} at {input_v} V: {error}") from None
             cases.append((margin, frequency, f"loop {number} broken at the gate of {device} ({end}), {input_v:+.3f} V"))
-    margins = saturation_margins(done.stdout, devices)
+    margins = saturation_margins(printed, devices)
     return cases, margins
 
 

@@ -246,7 +246,7 @@ def test_buffer_deck_refused(cells, bench, message):
     ("iref_ua = 7.9 uA\n", "is not 'name = number'"),
 ])
 def test_reference_current_read_from_the_bias_bench(tmp_path, monkeypatch, printed, message):
-    monkeypatch.setattr(outbuf, "run", lambda folder, name, text: printed)
+    monkeypatch.setattr(outbuf.benchlog, "run_deck", lambda folder, name, text: printed)
     if message is None:
         assert outbuf.reference_current(tmp_path, "* typical\n") == pytest.approx(7.9e-6)
     else:
