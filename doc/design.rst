@@ -1,7 +1,7 @@
 Design of the block's cells
 ===========================
 
-The block's cells are drawn in xschem under ``xschem/cells`` with the kit's symbols, and each schematic is the only place that holds its sizes. ``make`` netlists each one into ``build/netlist/CELL.spice`` as a ``.subckt`` with every subcircuit below it, and that netlist is the cell's LVS schematic. ``badtile.schematic`` reads it through KLayout's SPICE reader, turning the kit's X devices into devices with W and L in um and their finger count, and refuses a line that is not a comment, a ``.subckt``, ``.ends``, ``.end`` or an instance, an undefined cell, a device without W or L and any m other than 1. The recipes in ``blocks/ringpair`` draw each cell from it, and ``signoff/ringpair.toml`` signs the cells off against the same netlists. So far the cells are ``stage``, ``ring``, ``bias``, ``vtoi`` and ``outbuf``. The top cell is an open item in ``signoff/pending``.
+The block's cells are drawn in xschem under ``xschem/cells`` with the kit's symbols, and each schematic is the only place that holds its sizes. ``make`` netlists each one into ``build/netlist/CELL.spice`` as a ``.subckt`` with every subcircuit below it, and that netlist is the cell's LVS schematic. ``badtile.schematic`` reads it through KLayout's SPICE reader, turning the kit's X devices into devices with W and L in um and their finger count, and refuses a line that is not a comment, a ``.subckt``, ``.ends``, ``.end`` or an instance, an undefined cell, a device without W or L and any m other than 1. The recipes in ``blocks/ringpair`` draw each cell from it, and ``signoff/ringpair.toml`` signs the cells off against the same netlists. The cells are ``stage``, ``ring``, ``bias``, ``vtoi`` and ``outbuf``, and the top cell ``ringpair``, whose layout is an open item in ``signoff/pending``.
 
 Ring
 ----
@@ -865,6 +865,280 @@ The buffer is drawn by ``blocks/ringpair/outbuf.py`` from its xschem netlist, wi
 
 At the slowest ring edge (ss_wcs, 2.7 V, 0.5 I_ref) one buffer draws 0.90 uA, of which the 100 fF load takes 0.66 uA. At 15 MHz one buffer draws 4.72 to 7.80 uA (ff_wcs, 3.6 V). The load alone takes 100 fF VDD f, so two buffers at 15 MHz and 3.6 V need 10.8 uA before their own current, above the plan's 10 uA for both, and 15.6 uA as drawn. The ring node itself is high for 51.9 to 52.3 % of a period at VDD/2, and with the ring driving the schematic buffer the output is high for 51.4 to 53.1 % (outside the repository), so the row's 50 % input is kinder than the ring.
 
+Pair
+----
+
+``ringpair`` places the two rings on one bias. The bias's IREF feeds the reference ring's ICTL, and its ISENSE feeds the sense ring's ICTL, where the V-to-I's IOUT adds Id. IVTOI biases the V-to-I and IEXC leaves as a pin for the bridge. Each ring drives its own output buffer from N1, starved from that ring's VBP and ICTL. The decoupling of D2 is inside the cells: CG on the copy mirror's gate line in ``bias``, and CBN and CBP on each ring's ICTL and VBP. The pair has no layout yet, so ``signoff/ringpair.toml`` lists it with ``layout = ""`` and holds its rows to the schematic.
+
+.. list-table:: Ports (xschem/cells/ringpair.sym)
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - 2.7 to 3.6 V, and the substrate tie
+   * - VINP, VINN
+     - V-to-I inputs, common mode VDD/2 plus or minus 125 mV, full scale plus or minus 250 mV
+   * - IEXC
+     - bridge excitation, a 4 uA copy of I_ref at typical
+   * - OUTS, OUTR
+     - sense and reference outputs, rail to rail into 100 fF
+
+.. list-table:: Instances (xschem/cells/ringpair.sch)
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Nets
+   * - xbias
+     - bias
+     - IREF on ictlr, ISENSE on ictls, IVTOI on ivtoi, IEXC on the pin
+   * - xvtoi
+     - vtoi
+     - VINP, VINN, IVTOI on ivtoi, IOUT on ictls
+   * - xringr, xrings
+     - ring
+     - ICTL on ictlr and ictls, VBP on vbpr and vbps, N1 to N5 on nr1 to nr5 and ns1 to ns5
+   * - xbufr, xbufs
+     - outbuf
+     - IN on nr1 and ns1, VBP and VBN on each ring's VBP and ICTL, OUT on OUTR and OUTS
+
+Testbenches
+~~~~~~~~~~~
+
+Every testbench of the pair places ``ringpair`` with 100 fF on each output, an rppd of 0.5u x 100u on IEXC, and VINP and VINN at VDD/2 plus and minus half of Vid. The transients hold N1 of each ring low while the operating point is found, so both rings start at once, and count four periods from the 5th rise of each output. A short first run of 1.5 us at 1 ns gives each output's period, and the counted run then takes 250 steps to the faster period, with a window of 11 periods of the slower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Prints
+   * - ``freq`` (rows ref_frequency, ratio_equal_current)
+     - Vid = 0
+     - ``ref_mhz``, ``sense_mhz``, ``ratio_pct`` (100 f_sense / f_ref), ``ratio_error_pct``, and ``phase_drift_deg``, how far OUTS moves against OUTR over the counted periods
+   * - ``mismatch`` (ratio_mismatch)
+     - the same deck, 40 fixed-seed samples at typical
+     - the same figures for each sample
+   * - ``supply`` (supply_current)
+     - Vid = +250 mV, the sense ring at its largest current
+     - ``idd_ua``, the supply current averaged over four periods of OUTR
+   * - ``startup`` (startup)
+     - a 1 us ramp of VDD with Vid following it to -250 mV, where the sense ring is slowest, 12 us at 2 ns steps
+     - ``benches/pair_startup.py``: ``time_us``, from the start of the ramp to the end of the first three periods of the later output that lie, with every later period, within 5 % of its settled period
+   * - ``linearity`` (ratio_linearity)
+     - a script, ``benches/linearity.py``
+     - ``deviation_pct_span``, the largest distance of the ratio from its least-squares line against Vid, in % of the line's span, and ``reach_low`` and ``reach_high``
+
+The start-up script takes the settled period as the median of an output's last three periods, and gives no figure for an output with fewer than six periods, one whose last three periods spread by more than 1 %, or one with fewer than three periods in the band. The time is read from the start of the ramp, so it includes the ramp itself. At ff_wcs, 125 C and 3.6 V the sense ring was still slowing by 1.2 % over its last three periods at 10 us, because a 5 % band of its period needs the V-to-I within about 2 % of full scale, where the own row ``vtoi_settling`` holds it to 5 %. The window is therefore 12 us, not the 10 us that the design review set (case V4), and that corner settles at 8.37 us.
+
+The linearity script first runs ``linearity_map``, the bias and V-to-I with the loads of the ``vtoi`` testbench, at -250, 0 and 250 mV, and takes I_ref, the slope and the offset of Id. The input of each of the 15 points (0.5 to 1.5 I_ref in steps of 0.1, and 0.98, 0.99, 1.01 and 1.02) puts Id at its share of I_ref on that straight line, and a point that needs more than 250 mV stops the bench with no figure (design review V2). The error of the straight line, under 0.05 % of span, only moves where a point lies, because the fit runs against Vid itself. The script then runs the pair at those inputs from the fastest point down, each from its own operating point, at 150 steps to the faster period, which runs a third faster than 250 and read the deviation 0.005 to 0.017 % of span lower at typical, ss_bcs and ff_bcs. Last, ``linearity_lone`` runs one ring with its buffer on an ideal current of 0.5, 1 and 1.5 times the map's I_ref. The pair's ratio at each end, divided by the lone ring's ratio of that share to 1, must lie within 1 %, or the input did not reach the end and there is no figure (second review, S2). On a first version of the script this check found that the pair deck ran at the deck's own 3.3 V while the map ran at the corner's supply, and it failed at ss_wcs and ss_bcs by 4 to 5 %. ``benchlog.without_vdd`` now takes the deck's own VDD out of any parameter line.
+
+Until the pair has a layout, its testbenches simulate the schematic of every cell. A deck that named ``bias`` or ``ring`` itself would pull those cells' extracted netlists in ahead of the pair's own, so the linearity map and the lone ring are separate decks of the script, run on the cells of the pair's netlist.
+
+Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/ringpair.toml`` at the commit that added the pair's testbenches, except linearity, which was run again with ``signoff sim`` at 150 steps a period.
+
+.. list-table:: Rows of the specification on the pair's schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figures
+     - Worst at
+   * - ref_frequency, 5 corners, 2.7, 3.3, 3.6 V, -40, 27, 125 C
+     - 2 to 10 MHz
+     - 2.69 to 6.10 MHz
+     - ff_wcs, 125 C, 3.6 V and ss_bcs, 27 C, 2.7 V
+   * - ratio_equal_current, same points
+     - 1 %
+     - 0.0068 to 0.038 %
+     - ff_wcs, 125 C, 3.6 V
+   * - ratio_mismatch, 40 samples at typical
+     - 1 %
+     - sigma 0.482 %
+     -
+   * - ratio_linearity, 5 corners
+     - 1 % of span
+     - 0.084 to 0.254 %
+     - ss_bcs
+   * - supply_current, 5 corners at 3.6 V and 125 C
+     - 150 uA
+     - 99.7 to 131.1 uA
+     - ss_bcs
+   * - startup, 5 corners, 2.7 and 3.6 V, -40 and 125 C
+     - 20 us
+     - 5.68 to 8.72 us
+     - ff_wcs, -40 C, 3.6 V
+
+.. list-table:: Reference frequency (MHz) and ratio (%) at Vid = 0, typical
+   :header-rows: 1
+
+   * - Supply
+     - -40 C
+     - 27 C
+     - 125 C
+   * - 2.7 V
+     - 4.704, 100.023
+     - 4.750, 100.027
+     - 4.704, 100.031
+   * - 3.3 V
+     - 3.645, 100.020
+     - 3.680, 100.023
+     - 3.663, 100.034
+   * - 3.6 V
+     - 3.311, 100.011
+     - 3.340, 100.023
+     - 3.330, 100.023
+
+The sense ring runs 0.01 to 0.04 % fast at every point, the same sign everywhere, so besides the count's scatter there is a systematic offset of about 0.02 %, which was not traced further. Over supply the reference frequency falls 30 % from 2.7 to 3.6 V while the ratio moves by 0.02 %. Counted from the 5th rise and from the 8th, 12th, 20th and 30th, the ratio at the five corners at 3.3 V and 27 C scattered by 0.008 % rms with the phase of the time steps, and its mean over the five corners moved by 0.0075 % between the 5th and the 30th rise, so counting from the 5th rise leaves less than 0.01 % of settling in the ratio (``signoff sim`` on copies of the deck, outside CI).
+
+Over the 40 samples the ratio had a mean of 99.986 % and a sigma of 0.482 %, from 99.09 % to 101.10 %. The phase drift ran from -15.6 to +13.2 degrees over the four counted periods, and in every sample it agreed with 360 x 4 x (100 / ratio - 1), its value from the ratio alone, within 0.0014 degrees. No sample drifted less than its ratio predicts, so none of them showed a lock within its window. Windows longer than the beat period are the coupling study's (design review D2).
+
+.. list-table:: Residuals from the least-squares line in % of span (``signoff sim signoff/ringpair.toml linearity``, 150 steps a period)
+   :header-rows: 1
+
+   * - Point (I_ref)
+     - 0.5
+     - 0.6
+     - 0.7
+     - 0.8
+     - 0.9
+     - 0.98
+     - 0.99
+     - 1.0
+     - 1.01
+     - 1.02
+     - 1.1
+     - 1.2
+     - 1.3
+     - 1.4
+     - 1.5
+   * - typical
+     - 0.140
+     - 0.038
+     - -0.028
+     - -0.055
+     - -0.055
+     - -0.044
+     - -0.031
+     - -0.045
+     - -0.019
+     - -0.037
+     - -0.011
+     - 0.023
+     - 0.010
+     - 0.030
+     - 0.083
+   * - ss_bcs
+     - 0.254
+     - 0.070
+     - -0.041
+     - -0.089
+     - -0.095
+     - -0.078
+     - -0.073
+     - -0.073
+     - -0.071
+     - -0.065
+     - -0.027
+     - 0.015
+     - 0.059
+     - 0.093
+     - 0.120
+   * - ff_bcs
+     - 0.196
+     - 0.044
+     - -0.040
+     - -0.069
+     - -0.074
+     - -0.058
+     - -0.036
+     - -0.060
+     - -0.054
+     - -0.055
+     - -0.054
+     - 0.087
+     - 0.055
+     - 0.044
+     - 0.072
+
+The ratio bows convexly like the extracted ring alone (Ring, Extracted figures), and the four points about 1.0 lie on the curve, with no flat step that a lock would leave. The ends were reached within 0.2 % at every corner (``reach_low`` 1.0008 to 1.0017, ``reach_high`` 0.9995 to 0.9999).
+
+.. list-table:: Start-up time (us) of OUTR and OUTS from the start of the ramp, Vid = -250 mV
+   :header-rows: 1
+
+   * - Corner
+     - 2.7 V, -40 C
+     - 2.7 V, 125 C
+     - 3.6 V, -40 C
+     - 3.6 V, 125 C
+   * - typical
+     - 4.87, 6.87
+     - 4.50, 6.88
+     - 4.64, 7.00
+     - 4.49, 7.33
+   * - ss_wcs
+     - 5.30, 6.88
+     - 4.97, 7.48
+     - 4.74, 7.57
+     - 4.61, 7.87
+   * - ff_bcs
+     - 4.46, 6.29
+     - 4.05, 6.32
+     - 4.22, 6.41
+     - 4.08, 6.75
+   * - ss_bcs
+     - 4.57, 5.68
+     - 4.26, 6.05
+     - 4.26, 6.19
+     - 4.14, 6.36
+   * - ff_wcs
+     - 5.22, 7.67
+     - 4.78, 7.88
+     - 5.03, 8.72
+     - 4.86, 8.37
+
+The reference ring settles with the bias, and the sense ring about 2 to 3.5 us later with the V-to-I, as the plan's start-up order has it.
+
+.. list-table:: Supply current by consumer at ss_bcs, 3.6 V, 125 C, Vid = +250 mV (a copy of the ``supply`` deck with a 0 V source on each cell's VDD and on each bias output, outside CI), against the plan's table
+   :header-rows: 1
+
+   * - Consumer
+     - Measured (uA)
+     - Plan (uA)
+   * - bias core
+     - 15.3
+     -
+   * - IREF and ISENSE into the ring diodes
+     - 9.9 and 9.9
+     -
+   * - reference ring and sense ring, stages and pmos diode branch
+     - 25.0 and 37.6
+     -
+   * - two rings with their bias branches, and the bias core, with the sense ring's extra current
+     - 97.7
+     - 93 (78 and 15)
+   * - V-to-I, tails, pass branches and copies, with Id into the sense ring
+     - 18.7
+     - 19
+   * - IVTOI, the V-to-I's bias diode
+     - 5.0
+     - 5
+   * - IEXC
+     - 5.0
+     - 5
+   * - output buffers, OUTR and OUTS into 100 fF at 4.2 and 6.4 MHz
+     - 2.0 and 2.9
+     - 10
+   * - total
+     - 131.1
+     - 132
+
+The total matches the plan within 1 uA, with more in the rings and less in the buffers, which run at the pair's frequencies here and not at 15 MHz.
+
 Operating point
 ---------------
 
@@ -959,6 +1233,40 @@ CI must end within 60 minutes on two cores, so the whole of ``.ci/run`` is held 
 
 The whole ``signoff run signoff/ringpair.toml`` took 64.6 core-minutes before and 34.6 after (4 min 40 s on 8 cores), DRC, LVS, extraction and faults included. ``signoff run signoff/primitives.toml`` takes 3.8 core-minutes and pytest about one. On a clean clone limited to two cores (``taskset -c 0,1``) the whole ``.ci/run`` took 19 min 46 s and 36.8 core-minutes. The sizing and ring mismatch benches cost more than before, because they now count after the start settles at 250 steps a period (Ring, Extracted figures and Mismatch). Every figure of the bias and V-to-I rows is the same within its printed digits, except ``vtoi_gain`` and ``vtoi_linearity``, which moved by 0.0019 % and 0.0015 % of span at most.
 
+.. list-table:: Benches of the pair on its schematic (``signoff run signoff/ringpair.toml``, 8 runs at once)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - s a run
+     - s
+   * - freq
+     - 45
+     - 14.4
+     - 647
+   * - mismatch
+     - 40
+     - 13.2
+     - 530
+   * - linearity, at 250 steps a period; 150 steps take a third less
+     - 5
+     - 196
+     - 982
+   * - supply
+     - 5
+     - 19.6
+     - 98
+   * - startup
+     - 20
+     - 18.1
+     - 362
+   * - fault sense_mirror_5pct, rerunning ratio_equal_current in a copy
+     - 45
+     -
+     - 572
+
+With the pair's benches on its schematic the whole run took 83.7 core-minutes (18 min 58 s on 8 cores), against 45 that the pair's issue allowed and the plan's 70 for the whole configuration with faults (design review D6). The linearity bench at 150 steps brings it to about 78. The schematic pair runs at 2.1 to 2.3 s of one thread a simulated microsecond at 1 ns steps.
+
 The block is not drawn yet, so its benches are estimated from a deck of the extracted bias, V-to-I, two rings and two buffers wired as the block, with 100 fF on each output, and from the same deck on the schematic netlists (typical, a kicked start, a 3 us transient, one thread; the seconds moved by up to 30 % from run to run with the machine's load).
 
 .. list-table:: One run of the pair, typical
@@ -1019,4 +1327,4 @@ At 1 ns the stacked deck read the ratio of the two rings within 0.001 % of a run
      -
      - 266
 
-The same benches on the schematic pair take about 30 core-minutes. With the cells' 40 core-minutes the extracted block would need about 300 core-minutes, three times the budget, so the block's rows cannot all be run on its extracted netlist in CI as they stand. The levers measured so far are a netlist of the project's own with each rail joined into one node (1.5 times) and 130 steps a period where a row allows a 0.05 % error of the ratio (1.5 times). Neither closes the gap, which the block's layout issue must close before its rows leave the schematic.
+The same benches on the schematic pair took 53 core-minutes with the sense-mirror fault, as measured above. With the cells' 40 core-minutes the extracted block would need about 300 core-minutes, three times the budget, so the block's rows cannot all be run on its extracted netlist in CI as they stand. The levers measured so far are a netlist of the project's own with each rail joined into one node (1.5 times) and 130 steps a period where a row allows a 0.05 % error of the ratio (1.5 times). Neither closes the gap, which the block's layout issue must close before its rows leave the schematic.

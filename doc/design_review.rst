@@ -19,27 +19,27 @@ Findings on the plan
      - One 62 kOhm resistor between the follower sources gives i1 - i2 = 2 Vid / R = I_ref at 250 mV, so the sense ring gets no current at -250 mV and the 0.5 I_ref point of the linearity sweep reads a dead ring.
      - blocker
      - R_V of about 125 kOhm, so that Id = 0.5 I_ref at 250 mV.
-     - R_V is eight rppd parts of 0.5u x 26.85u, 111.5 kOhm from the process specification's sheet resistance, so Id is 0.56 I_ref at 250 mV at typical. The hand value 2 / R_V is in doc/design.rst and held against the schematic's slope by ``tests/test_vtoi_bench.py``, and the own rows ``vtoi_gain`` and ``vtoi_reach`` hold the extracted cell (0.40 % and 0.537 I_ref at worst). The comparison with the end points of the ``linearity`` bench is not built yet (``ringpair:spec:ratio_linearity``).
+     - R_V is eight rppd parts of 0.5u x 26.85u, 111.5 kOhm from the process specification's sheet resistance, so Id is 0.56 I_ref at 250 mV at typical. The hand value 2 / R_V is in doc/design.rst and held against the schematic's slope by ``tests/test_vtoi_bench.py``, and the own rows ``vtoi_gain`` and ``vtoi_reach`` hold the extracted cell (0.40 % and 0.537 I_ref at worst). The ``linearity`` bench sets each point's input from a map of Id at its corner and holds the pair's end points against a lone ring at 0.5 and 1.5 I_ref. On the pair's schematic they were reached within 0.2 % at every corner (doc/design.rst, Pair).
    * - D2
      - Two nearly equal rings can pull into lock and read a ratio of exactly 1 over a band of control current. A 13-point sweep passes a lock of up to 4 % half-width, and a lock hides mismatch in the Monte Carlo row.
      - major
      - Linearity points also at 0.98, 0.99, 1.01 and 1.02 I_ref, cap_cmim decoupling on the shared mirror gate line and each ring's bias lines, a coupling study over windows longer than the beat period, and the phase drift between OUTS and OUTR printed for each Monte Carlo sample.
-     - The decoupling is drawn: CG (20u x 20u) on the copy mirror's gate line in ``bias``, and CBN and CBP (20u x 20u) on each ring's bias lines in ``ring``. The rest is not built yet (``ringpair:spec:ratio_linearity``, ``ringpair:spec:ratio_mismatch``). doc/coupling.rst will hold the study and the run that made it.
+     - The decoupling is drawn: CG (20u x 20u) on the copy mirror's gate line in ``bias``, and CBN and CBP (20u x 20u) on each ring's bias lines in ``ring``. The ``linearity`` bench has the points at 0.98, 0.99, 1.01 and 1.02 I_ref, which lie on the curve without a flat step, and every sample of ``mismatch`` prints its phase drift, which agreed with its ratio within 0.0014 degrees in all 40 samples on the schematic (doc/design.rst, Pair). The coupling study over windows longer than the beat period is not built yet (``unbuilt:study:crossings``), and doc/coupling.rst will hold it.
    * - D3
      - A ring that never starts has no settled period, so a start-up script that prints the end of its window passes any window shorter than 20 us.
      - major
      - The ``startup`` bench runs 8 us. A ring without three settled periods prints no figure and a log line that names the output, so the row fails.
-     - Not built yet (``ringpair:spec:startup``, ``unbuilt:fault:stage_short_startup``). The start-up script gets pytest cases for a dead ring, a late ring and a normal one.
+     - ``benches/pair_startup.py`` gives no figure for an output with too few periods, one still moving at the end of the window, or one with fewer than three periods in its band, and names the output. ``tests/test_pair_benches.py`` holds it to a dead ring, a late ring, a normal pair counted by hand and the band's edge. The window is 12 us, not 8 (case V4). The fault ``stage_short_startup`` needs the block's layout (``unbuilt:fault:stage_short_startup``).
    * - D4
      - A mirror built from whole units cannot draw an output 5 % wide, and a device cache keyed on parameters alone serves a patched generator from the cache.
      - major
      - A unit width for each mirror output, ``build = "make"`` on every fault, and a cache key that covers the code and Tcl that make a device.
-     - The cache key: ``tests/test_magic.py`` (``test_changed_generator_gives_new_key`` changes badtile's own Tcl, ``test_changed_kit_generator_gives_new_key`` changes the kit's generator file). The unit width of each mirror output: ``tests/test_matched.py`` (``test_output_of_its_own_width_drawn_exactly``, and ``test_geometric_centroids_at_row_centre`` with one output 10 % wide). The fault is not built yet (``unbuilt:fault:sense_mirror_5pct``).
+     - The cache key: ``tests/test_magic.py`` (``test_changed_generator_gives_new_key`` changes badtile's own Tcl, ``test_changed_kit_generator_gives_new_key`` changes the kit's generator file). The unit width of each mirror output: ``tests/test_matched.py`` (``test_output_of_its_own_width_drawn_exactly``, and ``test_geometric_centroids_at_row_centre`` with one output 10 % wide). The fault ``sense_mirror_5pct`` widens every unit of MS to 9.135 um in the bias's schematic, the layout is drawn from it, and ``ratio_equal_current`` catches it on the pair's schematic at 4.97 to 5.33 % (``signoff run signoff/ringpair.toml``).
    * - D5
      - 50 fF of MIM gives 4.7 to 5.6 MHz at typical instead of 4.1 MHz, and leaves 1 to 16 % to the 10 MHz limit at ss_bcs.
      - major
      - About 65 fF of MIM, with the hand model calibrated before the rings are sized. Buffers and counter accept 15 MHz.
-     - The stage part of the hand model is held to the ``stage`` bench by ``primitives:spec:stage_delay_prediction`` at five corners, and the ring model to the extracted ring by ``sizing_prediction`` (24.7 % at worst, ss_bcs, ``signoff run signoff/ringpair.toml``). The MIM is chosen with ``badtile.sizing`` (doc/design.rst). The reference frequency needs the bias (``ringpair:spec:ref_frequency``); at an ideal 8 uA the extracted ring runs 3.18 to 6.24 MHz over the five corners, 2.7 to 3.6 V and -40 to 125 C.
+     - The stage part of the hand model is held to the ``stage`` bench by ``primitives:spec:stage_delay_prediction`` at five corners, and the ring model to the extracted ring by ``sizing_prediction`` (24.4 % at worst, ss_bcs, ``signoff run signoff/ringpair.toml``). The MIM is chosen with ``badtile.sizing`` (doc/design.rst). The reference frequency needs the bias (``ringpair:spec:ref_frequency``); at an ideal 8 uA the extracted ring runs 3.18 to 6.24 MHz over the five corners, 2.7 to 3.6 V and -40 to 125 C.
    * - D6
      - At 4.3 s per simulated microsecond the plan's benches need 76 to 110 core-minutes, and CI does not close.
      - blocker
@@ -49,7 +49,7 @@ Findings on the plan
      - At 0.4 V of overdrive on each starving device the stage needs 2.81 V at tt and 2.97 V at ss_bcs, so at 2.7 V the inverter devices set the current.
      - major
      - Ring bias diodes and starving devices run at 0.25 V of overdrive or less at 1.5 I_ref and get their matching from area.
-     - ``tests/test_ring_overdrive.py`` reads the ring's operating point at ss, 2.7 V, 12 uA, -40 C and 27 C and holds every starving device and diode to 0.25 V (0.241 V at most). The ring's own linearity row holds at ss_wcs and ss_bcs on the extracted ring (0.284 % and 0.427 % of span). The ratio's linearity row is not built yet (``ringpair:spec:ratio_linearity``).
+     - ``tests/test_ring_overdrive.py`` reads the ring's operating point at ss, 2.7 V, 12 uA, -40 C and 27 C and holds every starving device and diode to 0.25 V (0.241 V at most). The ring's own linearity row holds at ss_wcs and ss_bcs on the extracted ring (0.284 % and 0.391 % of span). The ratio's linearity row reads 0.120 % and 0.254 % of span at ss_wcs and ss_bcs on the pair's schematic.
    * - D8
      - An nmos flipped voltage follower keeps both devices saturated over the VDD/2 common mode (1.225 V to 1.925 V) only with about 0.72 V of threshold, where the hv nmos has about 0.5 V.
      - major
@@ -59,12 +59,12 @@ Findings on the plan
      - The only measured linearity miss (1.16 % of span) was at ff, 125 C, 3.6 V, a point that no corner ran.
      - major
      - ff_bcs runs at 3.6 V and 125 C, ss_wcs at 2.7 V and -40 C, and the linearity budget is 0.45 % for the rings, 0.25 % for the V-to-I and 0.1 % for coupling.
-     - The corners in the locked limits. The row is not built yet (``ringpair:spec:ratio_linearity``).
+     - The corners in the locked limits. The row reads 0.196 % of span at ff_bcs on the pair's schematic.
    * - D10
      - The ring nmos diode sets both edge currents, so the mismatch budget read 0.56 % where it is 0.65 to 0.70 %.
      - minor
      - Ring nmos diodes and the nmos mirror to the pmos diode get at least 800 um2, and the budget was recomputed.
-     - MND and MNM are 1944 um2 each and MPD 1728 um2. The ring's own sigma row reads 0.273 % against 0.32 % on the extracted ring over 20 samples, and doc/design.rst gives the share of each device group. The ratio's row is not built yet (``ringpair:spec:ratio_mismatch``).
+     - MND and MNM are 1944 um2 each and MPD 1728 um2. The ring's own sigma row reads 0.270 % against 0.32 % on the extracted ring over 20 samples, and doc/design.rst gives the share of each device group. The ratio's row reads a sigma of 0.482 % over 40 samples on the pair's schematic.
    * - D11
      - Magic's resistance extraction can fail on cells that hold only rppd and cap_cmim.
      - minor
@@ -99,7 +99,7 @@ A second reading of the plan and the specification raised the cases below. Nothi
      - The linearity bench steps Vid by the nominal formula, and nothing checks the control current that results. A V-to-I at 85 % of its gain spans only 0.575 to 1.425 I_ref, and a bow of 1.16 % of span then reads about 0.99 % and passes.
      - major
      - At each corner the end-point ratios are compared with those of the extracted ring driven at 0.5, 1 and 1.5 times that corner's I_ref, and no figure is given where the sweep falls short.
-     - Not built yet. The rule stands in the reason of ``ringpair:spec:ratio_linearity``.
+     - The ``linearity`` bench divides the pair's ratio at 0.5 and 1.5 I_ref by that of a lone ring and buffer driven at those shares of the corner's I_ref, and gives no figure beyond 1 %. ``tests/test_pair_benches.py`` holds it just either side of that tolerance at both ends. On the pair's schematic the ends were reached within 0.2 % at every corner. On a first version the check failed at ss_wcs and ss_bcs, and found that the pair deck ran at its own 3.3 V instead of the corner's supply (doc/design.rst, Pair).
 
 Review of the V-to-I change
 ---------------------------
@@ -129,27 +129,27 @@ After the second review the plan moved from flipped voltage followers to two OTA
      - At ss_bcs I_ref R_V is about 1.03 V, so 250 mV spans only 0.516 to 1.484 I_ref.
      - major
      - R_V of about 115 kOhm, and each Vid set from a DC run of Id / I_ref at its own corner.
-     - R_V is 111.5 kOhm, and the own row ``vtoi_reach`` holds Id / I_ref at plus and minus 250 mV to at least 0.5 at every corner, supply and common mode (0.537 at worst, ff_bcs and 3.6 V, extracted). The linearity bench that sets each Vid from a DC run is not built yet (``ringpair:spec:ratio_linearity``).
+     - R_V is 111.5 kOhm, and the own row ``vtoi_reach`` holds Id / I_ref at plus and minus 250 mV to at least 0.5 at every corner, supply and common mode (0.537 at worst, ff_bcs and 3.6 V, extracted). The ``linearity`` bench sets each input from a DC map of Id / I_ref at its corner, and gives no figure where a point needs more than 250 mV.
    * - V3
      - One ring at the 0.45 % row puts 0.64 % on the ratio by itself, the V-to-I had no row, and a copy-mirror row at its budget fails one 20-sample draw in four.
      - major
      - One ring at most 0.32 %, a V-to-I row of at most 30 nA at Vid = 0 with its real sinks, and the copy mirror sized for about 0.19 % against its 0.25 % row.
-     - The own rows ``ring_sigma`` (0.273 %), ``vtoi_sigma`` (21.7 nA against 30 nA, with the sinks mirrored from IVTOI in the cell) and ``bias_copy_sigma`` (0.128 % against 0.25 %), each over 20 samples on the extracted cells (``signoff run signoff/ringpair.toml``). The ratio's row is not built yet (``ringpair:spec:ratio_mismatch``). The mirror primitive's own sigma row is in the section on the primitives' layouts.
+     - The own rows ``ring_sigma`` (0.270 %), ``vtoi_sigma`` (21.7 nA against 30 nA, with the sinks mirrored from IVTOI in the cell) and ``bias_copy_sigma`` (0.128 % against 0.25 %), each over 20 samples on the extracted cells (``signoff run signoff/ringpair.toml``). The ratio's row reads a sigma of 0.482 % over 40 samples on the pair's schematic. The mirror primitive's own sigma row is in the section on the primitives' layouts.
    * - V4
      - At Vid = 0 the V-to-I barely moves at power-up, and at full scale at ff_wcs its settling and three sense periods take 7.4 to 8.4 us, past an 8 us window.
      - major
      - The start-up bench runs at Vid = -250 mV with a window of 10 us at most, and the V-to-I settles to 5 % within 3 us of the bias.
-     - The bias settles within 5 % in 2.77 us at most after a 1 us ramp, and 2.07 us from the zero state (own rows ``bias_startup`` and ``bias_zero_start``, 3 us). The own row ``vtoi_settling`` holds Id to 5 % of full scale at -250 mV within 3 us of the bias (2.50 us at worst, ff_wcs and 3.6 V, extracted), and doc/design.rst gives the settling at each corner. The block's start-up row is not built yet (``ringpair:spec:startup``).
+     - The bias settles within 5 % in 2.77 us at most after a 1 us ramp, and 2.07 us from the zero state (own rows ``bias_startup`` and ``bias_zero_start``, 3 us). The own row ``vtoi_settling`` holds Id to 5 % of full scale at -250 mV within 3 us of the bias (2.50 us at worst, ff_wcs and 3.6 V, extracted), and doc/design.rst gives the settling at each corner. On the pair's schematic that 5 % was not enough at ff_wcs, 125 C and 3.6 V. A 5 % band of the sense ring's period needs the V-to-I within about 2 % of full scale, and the ring was still slowing by 1.2 % over its last periods at 10 us. The ``startup`` bench's window is therefore 12 us, and the row reads 5.68 to 8.72 us from the start of the ramp (doc/design.rst, Pair).
    * - V5
      - The supply table left out the V-to-I's bias diode for its tails and sinks.
      - minor
      - The branch is counted with IEXC, 132 uA at the worst crossing.
-     - The V-to-I's own supply row ``vtoi_supply`` (17.6 uA at worst against 20 uA, extracted) holds its tails, pass branches and copies, and the bias counts the IVTOI and IEXC branches in its outputs. The block's row is not built yet (``ringpair:spec:supply_current``).
+     - The V-to-I's own supply row ``vtoi_supply`` (17.6 uA at worst against 20 uA, extracted) holds its tails, pass branches and copies, and the bias counts the IVTOI and IEXC branches in its outputs. On the pair's schematic the row reads 131.1 uA at ss_bcs, 3.6 V and 125 C, with the split by consumer in doc/design.rst (Pair).
    * - M1
      - A five-stage ring of stage_m devices with 30 fF on each node bows by 0.58, 0.90 and 0.53 % of span at tt, ss -40 C 2.7 V and ff 125 C 3.6 V (a schematic sweep outside the repository), so the rings alone miss a 0.45 % share.
      - major
      - The linearity budget is split again: rings 0.75 %, V-to-I 0.1 %, coupling 0.1 %, and the ring is sized for its own linearity row and the frequency window together.
-     - The own rows ``ring_linearity`` (0.427 % of span at worst, ss_bcs) and ``vtoi_linearity`` (0.042 % at worst, ff_bcs and 2.7 V) on the extracted cells, with the sizings tried in doc/design.rst. The ratio's row is not built yet (``ringpair:spec:ratio_linearity``).
+     - The own rows ``ring_linearity`` (0.391 % of span at worst, ss_bcs) and ``vtoi_linearity`` (0.042 % at worst, ff_bcs and 2.7 V) on the extracted cells, with the sizings tried in doc/design.rst. The ratio's row reads 0.084 to 0.254 % of span on the pair's schematic.
 
 Layouts of the primitives
 -------------------------
@@ -229,7 +229,7 @@ Within the plan's knobs the ring met its linearity share only at about 2.5 MHz (
      - The hand model adds R C_G, about 3 ns, to each edge, where the simulated lag is about 1.07 ns and independent of the current. The model therefore reads the frequency low by up to about 14 %, and no bench checks that term, because the stage bench has no resistor.
      - minor
      - None in this issue. The model's constants stay those of the stage bench, and the lag term stays R C_G, which is the lag of a ramp and an upper bound. A stage-bench case with the resistor and the next stage in place would give the term a check of its own.
-     - ``sizing_prediction`` on the extracted ring at five corners (24.7 % at worst, with the model low at the slow corners). The stage-bench case is not written.
+     - ``sizing_prediction`` on the extracted ring at five corners (24.4 % at worst, with the model low at the slow corners). The stage-bench case is not written.
    * - R3
      - At a fixed 8 uA the ring falls 8.2 % from -40 C to 125 C, with or without the resistors, so a bias that nulls the current's own drift leaves the reference drift row (stretch, 3 %) at about 4.8 %.
      - minor

@@ -9,7 +9,7 @@ badtile lays out analog primitives on IHP SG13G2 with the 3.3 V devices (sg13_hv
 
 `make test` runs pytest alone, and `make rings` the guard-ring continuity check (`python -m badtile.rings GDS...`) on every built GDS. `python -m badtile.parasitics NETLIST [NET ...]` sums the extracted capacitance between each pair of nets of a netlist that sign-off extracted (build/signoff/primitives/netlists/CELL.spice). `make picture CELL=stage_m` writes a PNG of a built test cell beside its GDS. `make crossings` runs the primitives' benches at the corner crossings outside CI (doc/corners.rst). `make lock` copies the locked limits from the shared folder beside a developer's clone, and is never run in CI.
 
-`signoff/primitives.toml` signs off the primitives' test cells against the netlists of what badtile drew. `signoff/ringpair.toml` signs off the block's cells (`stage`, `ring`, `bias`, `vtoi` and `outbuf` so far) against their xschem netlists in build/netlist/, with the block's benches and faults.
+`signoff/primitives.toml` signs off the primitives' test cells against the netlists of what badtile drew. `signoff/ringpair.toml` signs off the block's cells (`stage`, `ring`, `bias`, `vtoi` and `outbuf`) against their xschem netlists in build/netlist/, with their benches and faults, and holds the specification's rows of the pair `ringpair` to its schematic until the pair is laid out.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints.
 
