@@ -1,5 +1,6 @@
 """Figures that a bench printed in its run.log, for the post scripts."""
 
+import math
 import os
 import re
 import subprocess
@@ -81,3 +82,24 @@ def run_deck(folder, name, text, timeout=900):
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise BenchLogError(f"ngspice failed on {path.name} (exit {done.returncode}); see {log}")
     return done.stdout
+
+
+def read_waveform_rows(path, columns):
+    """Rows of numbers from a wrdata file whose first line names the columns, the first column (time) rising."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != tuple(columns):
+        raise BenchLogError(f"{path} does not start with the columns {' '.join(columns)}")
+    if len(lines) < 3:
+        raise BenchLogError(f"{path} holds {len(lines) - 1} samples, too few for a waveform")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise BenchLogError(f"line {number} of {path} is not {len(columns)} numbers: {line.strip()!r}")
+        if rows and not values[0] > rows[-1][0]:
+            raise BenchLogError(f"time does not rise at line {number} of {path}")
+        rows.append(values)
+    return rows

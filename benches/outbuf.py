@@ -4,7 +4,6 @@ python3 benches/outbuf.py [DIR] works in DIR, by default $SIGNOFF_DIR, at the co
 corner's reference current comes from the operating point of the bias bench on the bias's schematic netlist.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -33,22 +32,7 @@ PERIOD_TOLERANCE = 0.01
 
 def read_waveform(path):
     """{column: array} from a wrdata file with vector names on its first line, time rising."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchLogError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    if len(lines) < 3:
-        raise BenchLogError(f"{path} holds {len(lines) - 1} samples, too few for a waveform")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise BenchLogError(f"line {number} of {path} is not {len(COLUMNS)} numbers: {line.strip()!r}")
-        if rows and not values[0] > rows[-1][0]:
-            raise BenchLogError(f"time does not rise at line {number} of {path}")
-        rows.append(values)
+    rows = benchlog.read_waveform_rows(path, COLUMNS)
     table = np.array(rows)
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 

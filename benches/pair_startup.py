@@ -1,6 +1,5 @@
 """Post script of the startup bench: time from the start of the supply ramp until both outputs run at their settled period."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -22,24 +21,8 @@ TAIL_SPREAD = 0.01
 
 def read_outputs(path):
     """{column: list} from a wrdata file with vector names on its first line, time rising."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchLogError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    table = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise BenchLogError(f"line {number} of {path} is not {len(COLUMNS)} numbers: {line.strip()!r}")
-        if table["time"] and not values[0] > table["time"][-1]:
-            raise BenchLogError(f"time does not rise at line {number} of {path}")
-        for name, value in zip(COLUMNS, values):
-            table[name].append(value)
-    if len(table["time"]) < 3:
-        raise BenchLogError(f"{path} holds {len(table['time'])} samples, too few for a waveform")
-    return table
+    rows = benchlog.read_waveform_rows(path, COLUMNS)
+    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
 
 
 def rises(times, values, level):

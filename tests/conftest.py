@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -21,3 +22,17 @@ def device_cache(tmp_path_factory):
 
     needs("magic")
     return DeviceCache(tmp_path_factory.mktemp("devices"))
+
+
+def printed(done):
+    """{name: number} that a script printed, which must have exited cleanly."""
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def refused(done, *messages):
+    """A script that printed no figure, exited non-zero and said each message."""
+    assert done.returncode != 0
+    assert done.stdout == ""
+    for message in messages:
+        assert message in done.stderr

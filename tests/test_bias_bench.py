@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from badtile import schematic
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, needs, printed, refused
 
 sys.path.insert(0, str(ROOT / "benches"))
 import benchlog  # noqa: E402
@@ -51,18 +51,6 @@ def write_run(folder, ramp=None, zero=None, log="bench_ramp_us = 1.0000000000e+0
 
 def run_post(log):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "startup.py"), str(log)], capture_output=True, text=True, cwd=ROOT)
-
-
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def refused(done, *messages):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    for message in messages:
-        assert message in done.stderr
 
 
 def test_settling_waveforms(tmp_path):

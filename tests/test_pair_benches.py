@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed, refused
 
 sys.path.insert(0, str(ROOT / "benches"))
 import linearity  # noqa: E402
@@ -62,18 +62,6 @@ def run_startup(log, vdd=str(VDD)):
         environment["SIGNOFF_VDD"] = vdd
     return subprocess.run([sys.executable, str(ROOT / "benches" / "pair_startup.py"), str(log)], capture_output=True,
                           text=True, cwd=ROOT, env=environment)
-
-
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def refused(done, *messages):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    for message in messages:
-        assert message in done.stderr
 
 
 SETTLED = 250e-9

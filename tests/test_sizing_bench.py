@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from badtile import schematic, sizing
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, needs, printed, refused
 
 sys.path.insert(0, str(ROOT / "benches"))
 import node_charge  # noqa: E402
@@ -44,17 +44,6 @@ def run_post(tmp_path, text=None, vdd="3.3", log=None):
         [sys.executable, str(ROOT / "benches" / "sizing.py"), str(log)],
         capture_output=True, text=True, env=environment, cwd=ROOT,
     )
-
-
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def refused(done, message):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert message in done.stderr
 
 
 def against_model(ring, errors):

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, needs, printed, refused
 
 sys.path.insert(0, str(ROOT / "benches"))
 import node_charge  # noqa: E402
@@ -23,18 +23,6 @@ INPUTS = [round(-0.25 + 0.025 * index, 4) for index in range(21)]
 
 def run_script(name, *arguments, env=None):
     return subprocess.run([sys.executable, str(ROOT / "benches" / name), *map(str, arguments)], capture_output=True, text=True, cwd=ROOT, env=env)
-
-
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def refused(done, *messages):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    for message in messages:
-        assert message in done.stderr
 
 
 # sweep post script
