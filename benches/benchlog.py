@@ -103,3 +103,11 @@ def read_waveform_rows(path, columns):
             raise BenchLogError(f"time does not rise at line {number} of {path}")
         rows.append(values)
     return rows
+
+
+def header_and_cells():
+    """The text of the corner's header and of the cells, which signoff hands a command bench."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BenchLogError(f"{name} is not set")
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()

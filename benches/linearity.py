@@ -111,11 +111,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(name):
-                raise BenchLogError(f"{name} is not set")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        header, cells = benchlog.header_and_cells()
         folder.mkdir(parents=True, exist_ok=True)
         inputs, ratios, lone = measure(folder, header, cells)
         low, high = reach(ratios, lone)

@@ -182,11 +182,7 @@ def main(argv=None):
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = benchlog.supply()
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(name):
-                raise BenchLogError(f"{name} is not set")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        header, cells = benchlog.header_and_cells()
         folder.mkdir(parents=True, exist_ok=True)
         iref = reference_current(folder, header)
         benchlog.run_deck(folder, "outbuf_run", buffer_deck(header, cells, BENCH.read_text(), iref))

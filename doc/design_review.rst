@@ -29,7 +29,7 @@ Findings on the plan
      - A ring that never starts has no settled period, so a start-up script that prints the end of its window passes any window shorter than 20 us.
      - major
      - The ``startup`` bench runs 8 us. A ring without three settled periods prints no figure and a log line that names the output, so the row fails.
-     - ``benches/pair_startup.py`` gives no figure for an output with too few periods, one still moving at the end of the window, or one with fewer than three periods in its band, and names the output. ``tests/test_pair_benches.py`` holds it to a dead ring, a late ring, a normal pair counted by hand and the band's edge. The window is 12 us, not 8 (case V4). The fault ``stage_short_startup`` needs the block's layout (``unbuilt:fault:stage_short_startup``).
+     - ``benches/pair_startup.py`` gives no figure for an output with too few periods, one still moving at the end of the window, or one with fewer than three periods in its band, and names the output. ``tests/test_pair_benches.py`` holds it to a dead ring, a late ring, a normal pair whose edges the test counts, and the band's edge. The window is 12 us, not 8 (case V4). The fault ``stage_short_startup`` needs the block's layout (``unbuilt:fault:stage_short_startup``).
    * - D4
      - A mirror built from whole units cannot draw an output 5 % wide, and a device cache keyed on parameters alone serves a patched generator from the cache.
      - major
