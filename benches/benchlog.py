@@ -81,6 +81,7 @@ def run_deck(folder, name, text, timeout=900):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise BenchLogError(f"ngspice failed on {path.name} (exit {done.returncode}); see {log}")
+    operating_point(done.stdout + done.stderr)
     return done.stdout
 
 

@@ -92,9 +92,7 @@ def measure(folder, header, cells):
     for name, values in (("inputs", [f"{inputs[point]:.6g}" for point in ordered]), ("shares", [f"{point:g}" for point in ordered])):
         pair = with_list(pair, name, values)
     pair = with_names(pair, [label(point) for point in ordered])
-    printed = benchlog.run_deck(folder, "pair", deck(header, cells, pair))
-    benchlog.operating_point(printed)
-    figures = benchlog.read_figures(printed, ("pair_",))
+    figures = benchlog.read_figures(benchlog.run_deck(folder, "pair", deck(header, cells, pair)), ("pair_",))
     ratios = {point: figure(figures, f"pair_{label(point)}_ratio") for point in POINTS}
 
     ends = (LOW, MIDDLE, HIGH)

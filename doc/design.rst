@@ -1148,7 +1148,7 @@ Newton stops as soon as it meets reltol, and from the start values that left I_r
 
 KLU at its default pivrel of 1e-3 failed the extracted bias's operating point at ss_wcs and -40 C, and stalled the V-to-I's start-up transient below 0.1 ns a step. At pivrel 1e-2 it ran, but one extraction of the same layout needed 2,552 time points where another needed 617, because Magic numbers the nets differently from run to run. At pivrel 0.1 both took 617 points with waveforms within 1 pA of the sparse solver's, in 7 s against 26 s, so the block's configuration sets ``klu pivrel=0.1`` for every run. The extracted ring reads the same frequency to seven digits with it.
 
-When gmin stepping and source stepping both fail, ngspice finds the operating point from a transient of its own and goes on without an error, from a state that need not be a DC solution. Seen at ss_wcs, -40 C, 2.7 V with gmin forced to 1e-9: I_ref 5.76 uA and ISENSE 6.02 uA from one copy mirror, and in another run the zero state. The post scripts of ``sizing``, ``bias_startup``, ``vtoi`` and ``vtoi_startup`` refuse a log that shows this fallback. The decks without a post script (``bias``, ``bias_mismatch``, ``vtoi_mismatch``, ``ring_mismatch``) do not check it, and a zero state there would show only through their rows' limits.
+When gmin stepping and source stepping both fail, ngspice finds the operating point from a transient of its own and goes on without an error, from a state that need not be a DC solution. Seen at ss_wcs, -40 C, 2.7 V with gmin forced to 1e-9: I_ref 5.76 uA and ISENSE 6.02 uA from one copy mirror, and in another run the zero state. Every testbench refuses a log that shows this fallback: the post scripts of ``sizing``, ``bias_startup``, ``vtoi``, ``vtoi_startup`` and ``startup`` check it with their figures, the command benches check every deck they run, and the other decks run ``benches/operating_point.py``, which does only that.
 
 Simulation-time budget
 ----------------------

@@ -255,8 +255,8 @@ Before the block's benches were written, the cells' benches were measured for ru
    * - T1
      - Every operating point of the extracted bias took about 1,400 Newton iterations of gmin stepping (26 s with the extracted V-to-I), because Newton cannot find the 32 series devices of the start-up chain from zero. The V-to-I's benches took 38 core-minutes of a CI that has 100 for everything, before the block's 185 runs. Where every method fails, ngspice takes its operating point from a transient and goes on without an error, and at ss_wcs, -40 C it read I_ref and ISENSE 5 % apart, or the zero state.
      - blocker
-     - Start values on every loop and chain node of the bias and V-to-I, reltol 1e-5 where a bench measures an operating point, and KLU at pivrel 0.1 for every run. The post scripts refuse a log that shows the transient fallback.
-     - ``tests/test_nodesets.py`` (every start value names a net of the schematic), the fallback cases in ``tests/test_bias_bench.py``, ``tests/test_sizing_bench.py`` and ``tests/test_vtoi_bench.py``, and ``signoff run signoff/ringpair.toml``, where the bias and V-to-I rows read as before within their printed digits in 9 core-minutes instead of 51, buffer included (doc/design.rst, Operating point and Simulation-time budget). The decks without a post script do not check the fallback.
+     - Start values on every loop and chain node of the bias and V-to-I, reltol 1e-5 where a bench measures an operating point, and KLU at pivrel 0.1 for every run. Every testbench refuses a log that shows the transient fallback.
+     - ``tests/test_nodesets.py`` (every start value names a net of the schematic), the fallback cases in ``tests/test_bias_bench.py``, ``tests/test_sizing_bench.py`` and ``tests/test_vtoi_bench.py``, and ``signoff run signoff/ringpair.toml``, where the bias and V-to-I rows read as before within their printed digits in 9 core-minutes instead of 51, buffer included (doc/design.rst, Operating point and Simulation-time budget). ``benches/operating_point.py`` checks it for the decks that have no post script of their own.
    * - T2
      - The ``sizing`` bench counted the ring from the 2nd rise after the kick, while its bias lines still settled and the first periods ran up to 2 % fast, at 127 steps a period, which read about 0.15 % low. The errors partly cancelled, and a second simulation read 0.1 % lower at I_ref and 0.2 % at 1.5 I_ref. ``ring_mismatch`` counted the same way at 112 steps a period, where each sample's reading moved with the phase of the time steps by 0.06 % rms, so the ring sigma row read 0.319 % or 0.273 % of its 0.32 % limit depending on where counting started.
      - major

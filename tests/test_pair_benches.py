@@ -280,3 +280,24 @@ def test_script_needs_its_environment(monkeypatch, tmp_path, capsys):
 ])
 def test_deck_loses_its_own_supply(text, left):
     assert linearity.benchlog.without_vdd(text) == left
+
+
+# the post script of the testbenches that have no other
+
+def run_operating_point(log):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "operating_point.py"), str(log)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_clean_operating_point_passes(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\niref_ua = 7.9\n")
+    done = run_operating_point(tmp_path / "run.log")
+    assert done.returncode == 0 and done.stdout == ""
+
+
+def test_operating_point_from_the_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\niref_ua = 5.76\n")
+    refused(run_operating_point(tmp_path / "run.log"), "transient fallback")
+
+
+def test_operating_point_without_log_fails(tmp_path):
+    refused(run_operating_point(tmp_path / "run.log"), "run.log")
