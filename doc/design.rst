@@ -364,7 +364,7 @@ Which devices set the sigma was run on the schematic at typical with mismatch sw
      - 0.011
      - 0.015
 
-The larger bias costs area. The ring is 15,248 um2, of which the tiers of bias fingers and their dummies take about 9,800 um2, so two rings leave little of the block's area row for the bias, the V-to-I and the buffers.
+The larger bias costs area. The ring is 15,248 um2, of which the tiers of bias fingers and their dummies take about 9,800 um2, so the two rings alone (30,496 um2) exceed the 30,000 um2 of the stretch area row.
 
 Frequency window at the reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -868,7 +868,7 @@ At the slowest ring edge (ss_wcs, 2.7 V, 0.5 I_ref) one buffer draws 0.90 uA, of
 Pair
 ----
 
-``ringpair`` places the two rings on one bias. The bias's IREF feeds the reference ring's ICTL, and its ISENSE feeds the sense ring's ICTL, where the V-to-I's IOUT adds Id. IVTOI biases the V-to-I and IEXC leaves as a pin for the bridge. Each ring drives its own output buffer from N1, starved from that ring's VBP and ICTL. The decoupling of D2 is inside the cells: CG on the copy mirror's gate line in ``bias``, and CBN and CBP on each ring's ICTL and VBP. The pair has no layout yet, so ``signoff/ringpair.toml`` lists it with ``layout = ""`` and holds its rows to the schematic.
+``ringpair`` places the two rings on one bias. The bias's IREF feeds the reference ring's ICTL, and its ISENSE feeds the sense ring's ICTL, where the V-to-I's IOUT adds Id. IVTOI biases the V-to-I and IEXC leaves as a pin for the bridge. Each ring drives its own output buffer from N1, starved from that ring's VBP and ICTL. The decoupling of D2 is inside the cells: CG on the copy mirror's gate line in ``bias``, and CBN and CBP on each ring's ICTL and VBP. The pair has no layout yet, so ``signoff/ringpair.toml`` lists it with ``layout = ""`` and holds its rows to the schematic. The stretch area row (0.03 mm2) is not met: the cells of the pair take 64,507 um2 before the pair's own wiring.
 
 .. list-table:: Ports (xschem/cells/ringpair.sym)
    :header-rows: 1
