@@ -72,7 +72,7 @@ TEXTS = {
 # rules read from the kit's DRC deck, named as in the layout rules
 NEEDED_RULES = (
     "Act.a", "Act.b", "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "Cnt.d",
-    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.e", "Mn.f", "Mn.f_w",
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",

@@ -673,7 +673,9 @@ def draw(layout, name, plan, devices):
         if top.mirror and key == "p":
             for each, _ in top.parts:
                 guard.tie(cell, each.box("S"), outer, "top")
-        reach = (CHANNEL - tech.rule("M1.b")) // 2
+        # a dummy's gate strap and its step make one Metal1 line wider than 0.3 um along the dummy's whole width,
+        # so the steps of two dummies that face each other across a channel keep M1.e apart
+        reach = (CHANNEL - tech.rule("M1.e")) // 2
         for tier in placed_tiers:
             for (dummy, _), side in ((tier.parts[0], "left"), (tier.parts[-1], "right")):
                 gate = dummy.box("G")
