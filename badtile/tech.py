@@ -72,9 +72,9 @@ TEXTS = {
 # rules read from the kit's DRC deck, named as in the layout rules
 NEEDED_RULES = (
     "Act.a", "Act.b", "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "Cnt.d",
-    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr", "M1.f", "M1.f_w", "M1.f_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.e", "Mn.f", "Mn.f_w",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.e", "Mn.e_w", "Mn.e_cr", "Mn.f", "Mn.f_w", "Mn.f_cr",
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
     "pSD.c", "pSD.d", "NW.c1", "NW.d1", "NW.e1", "NW.f1", "TGO.a", "TGO.c",
     "Gat.a3", "Gat.a4", "LU.b",

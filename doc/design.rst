@@ -77,7 +77,7 @@ Layout
 
 The layout is drawn by ``blocks/ringpair/ring.py`` from the netlist that xschem writes, read through ``badtile.schematic``, so every device, size and net comes from the schematic. The stages stand in a row in ring order, each as a column with its inverter devices beside its starving devices and its OUT track on the left. The pmos devices are inside one ntap ring on VDD and everything is inside one ptap ring on VSS, with a ptap bar NW.f1 (0.62 um) below the n-well.
 
-The bias devices are single fingers in tiers beside the starving rows, MND and MNM in four tiers below the starving nmos and MPD in two tiers above the starving pmos. A tier holds no more gate length than the longest stage device has along the row, and has a dummy at each end with every terminal on its rail. Each pair of tiers is a mirror image (MND MNM MNM MND MND MNM above its reverse), and the tiers are symmetric about the row's centre. Along the row each bias device has the centroid of its starving devices. Across it the nmos bias centroid lies 25.3 um below the starving nmos and the pmos bias centroid 15.6 um above the starving pmos, which ``tests/test_ring.py`` keeps as an expected failure of the two-dimensional centroid test. A dummy's gate ties sideways to the ring from a step into the channel, and with its gate strap makes one Metal1 line 0.57 um wide, so the steps of two dummies that face each other across a channel stand 0.22 um apart (M1.e) and not 0.18 um (M1.b). The kit's deck in sign-off's drc does not report that space between two wide lines (its metal1 table found nothing on two 0.59 um lines 0.18 um apart over 18 um), so ``tests/test_ring.py`` measures it on the drawn ring, across notches too, and the fault ``dummy_tie_wide_space`` holds that test to the old 0.18 um.
+The bias devices are single fingers in tiers beside the starving rows, MND and MNM in four tiers below the starving nmos and MPD in two tiers above the starving pmos. A tier holds no more gate length than the longest stage device has along the row, and has a dummy at each end with every terminal on its rail. Each pair of tiers is a mirror image (MND MNM MNM MND MND MNM above its reverse), and the tiers are symmetric about the row's centre. Along the row each bias device has the centroid of its starving devices. Across it the nmos bias centroid lies 25.3 um below the starving nmos and the pmos bias centroid 15.6 um above the starving pmos, which ``tests/test_ring.py`` keeps as an expected failure of the two-dimensional centroid test. A dummy's gate ties sideways to the ring from a step into the channel, and with its gate strap makes one Metal1 line 0.57 um wide, so the steps of two dummies that face each other across a channel stand 0.22 um apart (M1.e) and not 0.18 um (M1.b). The kit's deck in sign-off's drc does not report a space between two wide lines. Its metal1 table found nothing on two 0.59 um lines 0.18 um apart over 18 um, apart or joined, and it builds Mn.e, M1.f and Mn.f the same way. The tests therefore measure M1.e and M1.f on Metal1, and Mn.e and Mn.f on Metal2 to Metal5, on every drawn cell, across notches too, and the fault ``dummy_tie_wide_space`` holds the ring's test to the old 0.18 um.
 
 Each rppd is folded into five series parts of 20 um in a band above the starving nmos, PLUS to OUT on Metal2 and MINUS to the next stage's gates on Metal1 and Metal3. The last stage's resistor returns to the first stage on Metal5. The node MIMs sit on the ptap bar beside the OUT tracks. CBN lies over the nmos tiers and CBP over the pmos tiers, since the kit's MIM rules (MIM.a to MIM.h) set nothing on what lies under a MIM.
 

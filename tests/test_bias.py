@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from badtile import arrays, build, channel, rings, schematic, tech
-from conftest import ROOT
+from conftest import ROOT, wide_line_places
 from test_schematic import XSCHEM_CELLS, build_block, region, write
 
 
@@ -175,3 +175,8 @@ def test_split_into_equal_parts():
 def test_upright_chain_enters_where_asked():
     assert arrays.chain_nets("A", "B", 3) == [("A_1", "A"), ("A_1", "A_2"), ("B", "A_2")]
     assert arrays.chain_nets("A", "B", 2, start_top=True) == [("A", "A_1"), ("B", "A_1")]
+
+
+def test_no_wide_line_space(bias):
+    _, top, _ = bias
+    assert wide_line_places(top) == []

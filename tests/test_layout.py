@@ -8,6 +8,7 @@ from badtile.arrays import CapacitorArray
 from badtile.device import import_cell, wrap
 from badtile.magic import Request
 from badtile.testcells import PassiveCell
+from conftest import wide_line_places, wide_line_spaces
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +40,48 @@ def test_every_shape_on_grid(built):
                 box = shape.shape().bbox().transformed(shape.trans())
                 for value in (box.left, box.bottom, box.right, box.top):
                     assert value % tech.GRID == 0, f"{name} layer {layout.get_info(index)} at {box}"
+
+
+def bars(lower, upper, space, run, joined=False):
+    """Two bars `lower` and `upper` nm tall, `space` apart over `run` nm, joined at their left end if asked."""
+    shapes = db.Region(db.Box(0, 0, run, lower))
+    shapes.insert(db.Box(0, lower + space, run, lower + space + upper))
+    if joined:
+        shapes.insert(db.Box(-500, 0, 0, lower + space + upper))
+    return shapes
+
+
+# each line wide or exactly the rule's width, the space under or at the rule, the run longer than or at the rule's
+@pytest.mark.parametrize("rule", ["M1.e", "M1.f", "Mn.e", "Mn.f"])
+@pytest.mark.parametrize("lower, upper, space, run, joined, found", [
+    ("wide", "wide", "under", "long", True, True),
+    ("wide", "wide", "at", "long", True, False),
+    ("wide", "wide", "under", "long", False, True),
+    ("wide", "wide", "at", "long", False, False),
+    ("wide", "wide", "under", "at", False, False),
+    ("at", "at", "under", "long", False, False),
+    ("wide", "at", "under", "long", False, True),
+    ("at", "wide", "under", "long", False, True),
+])
+def test_wide_line_space_found_just_past_each_limit(rule, lower, upper, space, run, joined, found):
+    width, gap, length = tech.rule(f"{rule}_w"), tech.rule(rule), tech.rule(f"{rule}_cr")
+    heights = {"wide": width + 10, "at": width}
+    shapes = bars(heights[lower], heights[upper], gap - 5 if space == "under" else gap,
+                  length + 10 if run == "long" else length, joined)
+    assert bool(wide_line_spaces(shapes, rule)) == found
+
+
+def test_wide_line_spaces_of_an_empty_cell_refused():
+    layout = db.Layout()
+    with pytest.raises(AssertionError, match="holds no metal"):
+        wide_line_places(layout.create_cell("empty"))
+
+
+def test_no_wide_line_space_in_a_test_cell(built):
+    out, names = built
+    for name in names:
+        _, top = read_built(out, name)
+        assert wide_line_places(top) == [], name
 
 
 def test_vias_enclosed_by_both_metals(built):

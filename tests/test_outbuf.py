@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from badtile import build, rings, schematic, tech
-from conftest import ROOT
+from conftest import ROOT, wide_line_places
 from test_ring import drawn_devices
 from test_schematic import XSCHEM_CELLS, build_block, region, write
 
@@ -129,3 +129,8 @@ def test_buffer_built_of_instances_refused(tmp_path):
 def test_missing_buffer_netlist_refused(tmp_path):
     with pytest.raises(schematic.SchematicError, match="cannot read the schematic netlist"):
         read_plan(tmp_path / "outbuf.spice")
+
+
+def test_no_wide_line_space(outbuf):
+    _, top, _ = outbuf
+    assert wide_line_places(top) == []

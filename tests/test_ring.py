@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from badtile import arrays, build, interleave, rings, schematic, tech
-from conftest import ROOT
+from conftest import ROOT, wide_line_places
 from test_schematic import XSCHEM_CELLS, build_block, region, write
 
 @pytest.fixture(scope="module")
@@ -76,49 +76,9 @@ def test_ports_labelled_and_rings_closed(ring):
     assert [(frame["kind"], frame["net"]) for frame in frames] == [("ntap", "VDD"), ("ptap", "VSS")]
 
 
-def wide_line_spaces(metal):
-    """Places where Metal1 comes nearer than M1.e to a line wider than M1.e_w, over a run longer than M1.e_cr.
-
-    The space is taken between polygons and across a notch of one polygon alike, as the rule reads.
-    """
-    metal = metal.merged()
-    half = tech.rule("M1.e_w") // 2
-    wide_edges = metal.sized(-half).sized(half).edges()
-    pairs = metal.space_check(tech.rule("M1.e"), False, db.Metrics.Euclidian, None, tech.rule("M1.e_cr") + 1, None)
-    return [pair for pair in pairs.each()
-            if not (db.Edges([pair.first]) & wide_edges).is_empty()
-            or not (db.Edges([pair.second]) & wide_edges).is_empty()]
-
-
-def bars(lower, upper, space, run, joined=False):
-    """Two Metal1 bars `lower` and `upper` nm tall, `space` apart over `run` nm, joined at their left end if asked."""
-    shapes = db.Region(db.Box(0, 0, run, lower))
-    shapes.insert(db.Box(0, lower + space, run, lower + space + upper))
-    if joined:
-        shapes.insert(db.Box(-500, 0, 0, lower + space + upper))
-    return shapes
-
-
-@pytest.mark.parametrize("lower, upper, space, run, joined, found", [
-    (590, 590, 215, 18000, True, True),
-    (590, 590, 220, 18000, True, False),
-    (590, 590, 215, 18000, False, True),
-    (590, 590, 220, 18000, False, False),
-    (590, 590, 215, 1000, False, False),
-    (590, 590, 215, 1010, False, True),
-    (300, 300, 215, 18000, False, False),
-    (310, 200, 215, 18000, False, True),
-    (200, 310, 215, 18000, False, True),
-])
-def test_wide_line_space_found_just_past_each_limit(lower, upper, space, run, joined, found):
-    assert bool(wide_line_spaces(bars(lower, upper, space, run, joined))) == found
-
-
 def test_facing_dummy_ties_keep_the_wide_line_space(ring):
     _, top, _ = ring
-    places = [(tech.to_um(pair.bbox().center().x), tech.to_um(pair.bbox().center().y), tech.to_um(pair.distance()))
-              for pair in wide_line_spaces(region(top, tech.METAL1))]
-    assert places == []
+    assert wide_line_places(top) == []
 
 
 def gate_centroid(top, names):

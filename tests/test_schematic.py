@@ -8,7 +8,7 @@ import pytest
 
 from badtile import build, schematic, starved, tech
 from badtile.magic import Request
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, needs, wide_line_places
 
 XSCHEM_CELLS = ROOT / "xschem" / "cells"
 
@@ -287,6 +287,13 @@ def stage_from(schematic_path, out, device_cache):
     devices = device_cache.get(recipe.requests())
     build.build_cell("stage", recipe, devices, out)
     return out / "gds" / "stage.gds", recipe
+
+
+def test_stage_has_no_wide_line_space(tmp_path, device_cache):
+    gds, _ = stage_from(XSCHEM_CELLS / "stage.sch", tmp_path, device_cache)
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert wide_line_places(layout.cell("stage")) == []
 
 
 def test_width_edited_in_schematic_reaches_layout(tmp_path, device_cache):

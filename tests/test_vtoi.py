@@ -8,7 +8,7 @@ from badtile import build, interleave, rings, schematic, tech, upright
 from badtile.channel import Slot
 from badtile.device import make
 from badtile.magic import Request
-from conftest import ROOT
+from conftest import ROOT, wide_line_places
 from test_schematic import XSCHEM_CELLS, build_block, region, write
 
 
@@ -311,3 +311,8 @@ def test_upright_row_pins_and_ties(device_cache):
     for index, reaches in ((0, False), (1, False), (2, True)):
         strap = db.Region(placed[index][0].box("G"))
         assert (not (touching & strap).is_empty()) == reaches, index
+
+
+def test_no_wide_line_space(vtoi):
+    _, top, _ = vtoi
+    assert wide_line_places(top) == []
